@@ -1,10 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := krenca_match krenca_aux krenca_follower krenca_bias
 NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
 
-.PHONY: all netlist test clean
+.PHONY: all netlist characterise test unit signoff clean noise-contributions
 
-all: netlist
+all: netlist characterise
 
 netlist: $(NETLISTS)
 
@@ -15,5 +17,31 @@ build/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 
+characterise: netlist
+	@for bench in ac noise twotone stability tran startup; do \
+	  signoff sim signoff/krenca.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).log 2>&1 \
+	    || { cat build/$$bench.$(CORNER).log; exit 1; }; \
+	  head -n 1 build/$$bench.$(CORNER).log; \
+	done
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall time"; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+test: netlist unit signoff
+
 clean:
 	rm -rf build
+
+# records outside CI
+
+noise-contributions: netlist
+	signoff sim records/krenca_records.toml noise_contributions --corner $(CORNER) > build/noise_contributions.$(CORNER).log
+	python3 -m krenca.contributions build/signoff/krenca_records.sim.noise_contributions/spec/noise_contributions/$(CORNER)/contributions.dat

@@ -15,7 +15,7 @@ MP1 16 units pfet_01v8_lvt L 0.5 W 5 nf 1 (3.2 mA at tt)
 RF res_high_po w 5.73, l 2.245: 200 ohm at tt, 27 C (head + body)
 nrd/nrs 0.14/W as the kit model's own default
 RF has its own format without m=: ngspice turns m=1 on an X line
-into m=1 on the model's inner xc0/xc1 (m=0.5), doubling their cap} 560 -300 0 0 0.3 0.3 {}
+into m=1 on the model's inner xc0/xc1 (m=0.5), doubling their cap} 100 170 0 0 0.25 0.25 {}
 N 420 -130 420 -100 {lab=vx}
 N 420 -100 420 10 {lab=vx}
 N 250 -100 420 -100 {lab=vx}

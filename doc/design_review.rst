@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements
+and the plan. Each finding below was shown with a failing case. The table keeps the
+case, its severity, the fix taken or the reason for none, and the test or run that
+covers it now. A second review of the plan brought findings S1 and S2. Findings D1
+and D2 came from the first simulations of this design and changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - The follower, not M2, sets IIP3, because M3 carries nearly all of M2's signal
+       current on a fifth of its bias. Tones at -25 dBm cut M3 off on the envelope
+       peaks, which made the extrapolation invalid.
+     - blocks iip3
+     - Tones at -45 and -35 dBm per tone. The bench prints the IM3 slope between
+       the two levels and the record's floor under the IM3 lines.
+     - twotone bench (iip3 row, im3_slope_min, im3_slope_max, im3_floor_margin_db)
+       at every corner
+   * - R2
+     - Gain at slow and hot, 1.5 GHz, had no margin once the output pole, the
+       conductance at vx and gds3 were counted.
+     - blocks gain
+     - Gain budgeted with Gx and Go. Cascode on M2 or a longer unit finger is the
+       next step if the first cut shows less than 14 dB there.
+     - ac bench (gain row) at every corner
+   * - R3
+     - pfet_01v8 has a threshold near 1.0 V, so vbp cannot carry the load currents
+       and MP2's noise doubles.
+     - degrades nf
+     - MP1 and MP2 are pfet_01v8_lvt at L 0.5 um.
+     - one .noise run of a PMOS unit at bias (doc/failures.rst, unit noise record);
+       noise bench at every corner
+   * - R4
+     - The bias diode's noise reaches the output through the 16:1 vbp mirror and
+       raises F at 0.3 GHz.
+     - degrades nf at 0.3 GHz
+     - vbp is filtered by a res_high_po into MIM at the mirror gates, pulled up by
+       power-down on the capacitor side.
+     - noise bench (nf row covers 0.3 GHz, nf_0p3g_db printed) and the list of the
+       largest contributions at 0.3 and 1.5 GHz (``make noise-contributions``,
+       recorded in doc/failures.rst)
+   * - R5
+     - With gamma = 1 and the devices at 358 K, slow and hot at 1.5 GHz reaches 4.7
+       to 5.3 dB at the nominal currents.
+     - blocks nf
+     - Noise budgeted at the corner's temperature. The auxiliary and follower
+       densities follow D1.
+     - noise bench at ss_hot; unit noise record
+   * - R6
+     - The input capacitance is 1.1 to 1.4 pF, not 0.5 pF, so the S11 margin is
+       about 2 dB.
+     - degrades s11
+     - S11 budgeted with both Miller terms, Rin centred slightly below 50 ohm.
+     - ac bench (s11 row) at every corner
+   * - R7
+     - The follower current is the residue of two larger mirrored currents, so a
+       resistor replica lets it run from 0.7 to 1.3 mA over corners.
+     - degrades gain and iip3
+     - Replica of two diode-connected unit fingers, the upper one with its body on
+       its source, so that rfout = Vgs1.
+     - noise bench prints i3_ma and rfout_v, tran bench prints rfout_v, at every
+       corner; cancellation figure over the mismatch run
+   * - R8
+     - One vbp line cannot bias MP2 at a high overdrive and the replica's PMOS at a
+       low one.
+     - degrades nf or iip3
+     - The replica has its own wide PMOS source.
+     - tran and startup benches at ss_cold
+   * - R9
+     - A dc-coupled 50 ohm port on rfout pulls 14 mA, so K and mu would describe
+       another operating point.
+     - blocks k and mu as evidence
+     - Both ports dc-blocked; the mixer load stays on the pin.
+     - stability bench prints idd_op_ma and rfout_v beside tran's idd_ma and
+       rfout_v
+   * - R10
+     - A model block bench biased 7 mV apart from the whole circuit moves the 1 GHz
+       gain by 0.5 dB.
+     - degrades model_gain
+     - Every block bench of the model takes its bias from the whole circuit's
+       operating point at the same corner.
+     - open: the model is not written yet (signoff/pending)
+   * - R11
+     - The second piece of work does not fit in three hours.
+     - schedule
+     - The first piece carries the review's sizing and one run at every corner.
+     - none (schedule)
+   * - S1
+     - The kit's MOS models have no gate resistance and extraction is capacitance
+       only, so the nf row could pass while the amplifier misses 4.5 dB.
+     - degrades nf
+     - Unit fingers are 5 um wide, contacted at both ends. krenca_core carries the
+       estimated gate resistance of M2 and M3 as noisy resistors in series with
+       their gates.
+     - noise bench at every corner; effect recorded in doc/failures.rst
+   * - S2
+     - A power-down that does not switch the amplifier off passed every row, because
+       the start-up time then reads near zero.
+     - degrades power-down
+     - Own row power_down_current (at most 10 uA at every corner). The startup
+       post script refuses a record that was already settled before release.
+     - startup bench (startup and power_down_current rows); planted fault
+       pd_switches_open
+   * - D1
+     - nfet_01v8 at L 0.15 um needs about 0.95 V of Vgs at gm/Id 8 in this kit, not
+       0.6 V, so vbsf = 2 Vgs would sit above the supply.
+     - blocks function
+     - Every NMOS unit is nfet_01v8_lvt (L 0.15, W 10, two 5 um fingers) near
+       gm/Id 11, where Vgs is about 0.73 V typical.
+     - tran and noise benches print rfout_v at ss_cold
+   * - D2
+     - vx and the follower's current cannot be reached from a bench around
+       krenca_lna, so the cancellation residual and I3 could not be measured.
+     - blocks cancellation_mismatch and R7
+     - krenca_core has vx and vdd_follower as ports, joined inside krenca_lna. The
+       noise bench places the core and bias network apart.
+     - noise bench (cancel_db, i3_ma)
