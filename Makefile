@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist characterise test unit signoff clean noise-contributions
+.PHONY: all netlist characterise test unit signoff clean noise-contributions crossings
 
 all: netlist characterise
 
@@ -45,3 +45,12 @@ clean:
 noise-contributions: netlist
 	signoff sim records/krenca_records.toml noise_contributions --corner $(CORNER) > build/noise_contributions.$(CORNER).log
 	python3 -m krenca.contributions build/signoff/krenca_records.sim.noise_contributions/spec/noise_contributions/$(CORNER)/contributions.dat
+
+crossings: netlist
+	@for corner in ss_cold_low ff_hot_low ss_res_low ff_res_high; do \
+	  for bench in ac tran startup; do \
+	    signoff sim records/krenca_crossings.toml $$bench --corner $$corner > build/crossing.$$bench.$$corner.log 2>&1 \
+	      || { cat build/crossing.$$bench.$$corner.log; exit 1; }; \
+	    head -n 1 build/crossing.$$bench.$$corner.log; \
+	  done; \
+	done

@@ -51,14 +51,17 @@ L=40
 model=res_high_po
 spiceprefix=X
 mult=1
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {sky130_fd_pr/diode.sym} 200 0 0 0 {name=DPW
-model=model__parasitic__diode_pw2dn
-area=44.8
-perim=26.8
-spiceprefix=X
-}
+C {devices/capa.sym} 200 0 0 0 {name=CPW
+m=1
+value="'3.16e-11*sw_pw_dnw_cj + 7.78e-15'"
+footprint=1206
+device="junction capacitance"}
 T {5 units in deep n-well, body on source} 80 -40 0 0 0.2 0.2 {}
 T {2 pF, bottom plate c1 on vx} -260 -70 0 0 0.2 0.2 {}
 T {40 kohm, 1.9 MHz corner with cc} -360 110 0 0 0.2 0.2 {}
-T {p-well island 6.4 x 7.0 um} 240 20 0 0 0.2 0.2 {}
+T {p-well island 6.4 x 7.0 um to deep n-well: 44.8 um2, 26.8 um,
+the kit's pw2dn junction at 1.05 V reverse bias, 20 fF at tt;
+its diode model is not used: its near-zero series resistance
+raises the two-tone floor of a transient to -102 dBV} 240 20 0 0 0.2 0.2 {}

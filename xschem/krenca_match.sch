@@ -1,21 +1,12 @@
-v {xschem version=3.4.7 file_version=1.2
-* krenca_match: resistive-feedback matching stage of the krenca LNA
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
+K {}
 V {}
 S {}
 E {}
-T {krenca_match: matching stage
-M1 12 units nfet_01v8_lvt L 0.15 W 10 nf 2 (gm1 near 38 mS)
-MP1 16 units pfet_01v8_lvt L 0.5 W 5 nf 1 (3.2 mA at tt)
-RF res_high_po w 5.73, l 2.245: 200 ohm at tt, 27 C (head + body)
-nrd/nrs 0.14/W as the kit model's own default
-RF has its own format without m=: ngspice turns m=1 on an X line
-into m=1 on the model's inner xc0/xc1 (m=0.5), doubling their cap} 100 170 0 0 0.25 0.25 {}
+T {12 units, rin below 50 ohm} 170 60 0 0 0.2 0.2 {}
+T {16 units carry m1's 3.2 mA} 180 -215 0 0 0.2 0.2 {}
+T {l for 200 ohm, head included} 80 -30 0 0 0.2 0.2 {}
 N 420 -130 420 -100 {lab=vx}
 N 420 -100 420 10 {lab=vx}
 N 250 -100 420 -100 {lab=vx}
@@ -44,7 +35,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -58,7 +49,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.14 / W'" nrs="'0.14 / W'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
