@@ -1,4 +1,4 @@
-krenca tran: whole circuit from power-down, gain of a 1 GHz tone and supply current
+krenca tran: whole circuit from power-down, gain of a 1 GHz tone, idle and follower currents
 .include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
@@ -21,9 +21,10 @@ rmixer rfout 0 2k noisy=0
 
 .control
 set wr_singlescale
-tran 5p 1.63u 1.6u 20p
-linearize v(pad) v(rfout) vdd#branch
+tran 5p 1.63u 1.58u 20p
+linearize v(pad) v(rfout) vdd#branch v.xdut.vfollower#branch
 let idd = -vdd#branch
-wrdata tran.dat v(pad) v(rfout) idd
+let i3 = v.xdut.vfollower#branch
+wrdata tran.dat v(pad) v(rfout) idd i3
 .endc
 .end

@@ -6,6 +6,7 @@ from krenca.data import MeasurementError, figure, main_wrapper, read_table, run_
 from krenca.spectrum import tone_amplitudes
 
 TONE = 1e9
+IDLE_WINDOW = (1.58e-6, 1.6e-6)
 TONE_WINDOW = (1.61e-6, 1.63e-6)
 RELEASE = 500e-9
 POWER_DOWN_WINDOW = (300e-9, 500e-9)
@@ -44,14 +45,15 @@ def settle_time(time, current, level, release=RELEASE, final_window=FINAL_WINDOW
 
 
 def tran():
-    table = read_table(os.path.join(run_folder(), "tran.dat"), 4)
-    time, pad, output, current = table.T
+    table = read_table(os.path.join(run_folder(), "tran.dat"), 5)
+    time, pad, output, current, follower = table.T
     pad_amplitude, output_amplitude = (tone_amplitudes(time, trace, [TONE], TONE_WINDOW)[0] for trace in (pad, output))
     if pad_amplitude == 0:
         raise MeasurementError("no tone at the pad")
     figure("gain_1g_db", 20 * np.log10(output_amplitude / pad_amplitude))
-    figure("idd_ma", 1e3 * window_mean(time, current, TONE_WINDOW))
-    figure("rfout_v", window_mean(time, output, TONE_WINDOW))
+    figure("idd_ma", 1e3 * window_mean(time, current, IDLE_WINDOW))
+    figure("i3_ma", 1e3 * window_mean(time, follower, IDLE_WINDOW))
+    figure("rfout_v", window_mean(time, output, IDLE_WINDOW))
 
 
 def startup():

@@ -47,15 +47,19 @@ def test_startup_main(tmp_path, monkeypatch, capsys):
 
 
 def test_tran_main(tmp_path, monkeypatch, capsys):
-    time = np.arange(1.6e-6, 1.63e-6, 5e-12)
-    pad = 0.7 + 3e-3 * np.sin(2 * np.pi * 1e9 * time)
-    output = 0.74 - 15e-3 * np.sin(2 * np.pi * 1e9 * time)
-    np.savetxt(tmp_path / "tran.dat", np.column_stack([time, pad, output, np.full(time.size, 10e-3)]))
+    time = np.arange(1.58e-6, 1.63e-6, 5e-12)
+    tone = np.where(time >= 1.6e-6, np.sin(2 * np.pi * 1e9 * time), 0.0)
+    pad = 0.7 + 3e-3 * tone
+    output = 0.74 - 15e-3 * tone
+    current = np.where(time < 1.6e-6, 10e-3, 11e-3)
+    follower = np.where(time < 1.6e-6, 2e-3, 3e-3)
+    np.savetxt(tmp_path / "tran.dat", np.column_stack([time, pad, output, current, follower]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     transient.tran()
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["gain_1g_db"]) == pytest.approx(20 * np.log10(5), abs=1e-3)
     assert float(lines["idd_ma"]) == pytest.approx(10.0)
+    assert float(lines["i3_ma"]) == pytest.approx(2.0)
     assert float(lines["rfout_v"]) == pytest.approx(0.74, abs=1e-4)
 
 

@@ -22,7 +22,7 @@ C {devices/iopin.sym} 120 80 1 0 {name=p2 lab=rfout}
 C {devices/ipin.sym} -120 160 3 0 {name=p3 lab=vbsf}
 C {devices/iopin.sym} 20 -80 3 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -140 80 0 1 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3[4:0]
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M3[6:0]
 L=0.15
 W=10
 nf=2
@@ -55,13 +55,13 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
 C {devices/capa.sym} 200 0 0 0 {name=CPW
 m=1
-value="'3.16e-11*sw_pw_dnw_cj + 7.78e-15'"
+value="'4.425e-11*sw_pw_dnw_cj + 9.41e-15'"
 footprint=1206
 device="junction capacitance"}
-T {5 units in deep n-well, body on source} 80 -40 0 0 0.2 0.2 {}
+T {7 units in deep n-well, body on source: gm3 = gm2 / 5} 80 -40 0 0 0.2 0.2 {}
 T {2 pF, bottom plate c1 on vx} -260 -70 0 0 0.2 0.2 {}
 T {40 kohm, 1.9 MHz corner with cc} -360 110 0 0 0.2 0.2 {}
-T {p-well island 6.4 x 7.0 um to deep n-well: 44.8 um2, 26.8 um,
-the kit's pw2dn junction at 1.05 V reverse bias, 20 fF at tt;
+T {p-well island 6.4 x 9.8 um to deep n-well: 62.7 um2, 32.4 um,
+the kit's pw2dn junction at 1.05 V reverse bias, 26 fF at tt;
 its diode model is not used: its near-zero series resistance
 raises the two-tone floor of a transient to -102 dBV} 240 20 0 0 0.2 0.2 {}

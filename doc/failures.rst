@@ -1,0 +1,212 @@
+Design failures
+===============
+
+Each failure met while building krenca, with its cause and its fix. Figures name the
+run that made them; all come from the schematic (no layout exists yet).
+
+F1. nfet_01v8 needs too much gate voltage for the replica stack
+---------------------------------------------------------------
+
+*Seen:* a single-finger .noise and dc run of nfet_01v8 at L 0.15 um and gm/Id 8 at
+tt, 27 C needed a Vgs of about 0.95 V. The replica stack sets vbsf = 2 Vgs, which
+would sit above a 1.7 V supply.
+
+*Cause:* the threshold of the kit's standard NMOS at minimum length, not the 0.6 V
+the plan assumed.
+
+*Fix:* every NMOS unit of the signal path (M1, M2, M3 and the two replica units) is
+nfet_01v8_lvt, L 0.15 um, W 10 um in two 5 um fingers, near gm/Id 11. The unit
+record below gives Vgs = 0.743 V at the unit current at tt. At ss, -40 C the Vgs is
+about 0.81 V, so vbsf is about 1.6 V against 1.7 V: this is the tightest headroom
+of the design and is watched in every corner run through rfout_v.
+
+F2. Model bins that fail at a corner
+------------------------------------
+
+*Seen:* nfet_01v8 at L 0.18 um with 2 um fingers stopped the operating point at ss
+(the bin's output-resistance parameter goes negative), and nfet_01v8_lvt with 2 um
+fingers failed at ff.
+
+*Cause:* the kit's bins for narrow fingers at those lengths are not valid at every
+corner.
+
+*Fix:* 5 um fingers (W 10, nf 2), which also keep the gate resistance low (F8).
+
+F3. ``m=1`` on a res_high_po instance doubles the resistor parasitics of the deck
+---------------------------------------------------------------------------------
+
+*Seen:* with the kit's xschem symbol, which writes ``m=1`` after the resistor, the
+parasitic capacitances of every res_high_po of the deck doubled in ngspice.
+
+*Cause:* not traced inside ngspice; the netlists with and without ``m=1`` were
+compared, and only the multiplier differed.
+
+*Fix:* RF, RB and RBP override the symbol's format with one that writes no ``m=``.
+
+F4. Two-tone floor from the board's dc block
+--------------------------------------------
+
+*Seen:* the first two-tone record read its IM3 lines off a floor: the dc block and
+the bias filters still drift after the tones start, and a plain DFT of the window
+spreads the drift into every line.
+
+*Fix:* the tones and products are fitted jointly with a quadratic drift by least
+squares (krenca.spectrum); the bench prints the floor as im3_floor_margin_db. Moving
+reltol from 1e-6 to 1e-7 did not move the floor, which showed it was not the
+simulator's tolerance.
+
+F5. Two-tone floor from the kit's p-well to deep n-well diode
+-------------------------------------------------------------
+
+*Seen:* with the first-cut follower, ``signoff sim signoff/krenca.toml twotone
+--corner tt`` printed iip3_dbm = -12.9 (a miss of the iip3 row), an IM3 slope of
+0.22 between the two levels and a floor margin of -12 dB. The residue of the fit
+was white, about 27 uV rms (-102 dBV lines), in a record whose IM3 lines at -45 dBm
+lie near -130 dBV.
+
+*Cause:* copies of that tt run in plain ngspice, changed one element at a time,
+gave these floors:
+unchanged -104 dBV; a 2.5 ps step -102 dBV; trapezoidal integration -102 dBV;
+ideal resistors in place of res_high_po -102 dBV; the follower's
+sky130_fd_pr__model__parasitic__diode_pw2dn removed -151 dBV; the same diode with
+its series resistance set to zero -132 dBV; a fixed 10 fF capacitor in its place
+-145 dBV. The kit's diode has a series resistance of 900e-12 ohm scaled by its area,
+a near-zero resistor whose conductance of about 5e10 S turns each step's Newton
+residue into a white error at rfout.
+
+*Fix:* krenca_follower enters the junction as its capacitance: the kit's pw2dn area
+and perimeter terms at the 1.05 V reverse bias of rfout, written with the kit's
+corner parameter sw_pw_dnw_cj so that it follows the process corner (26 fF at tt
+for the 7-unit island). The twotone bench at tt then gave iip3_dbm = -1.19,
+slopes 2.99 and 3.03, and a floor margin of 19.5 dB. The diode's leakage (fA) is
+left out. When the core is drawn, this junction comes from extraction.
+
+F6. gm2/gm3 off the ratio set by the unit counts
+------------------------------------------------
+
+*Seen:* the block work measured gm2/gm3 = 4.61 instead of 1 + RF/Rs = 5 at tt.
+
+*Cause:* an MP2 unit carries 0.19 mA, not 0.2 mA, at the drain voltage of rfout, so
+the follower took the difference as extra current and M3 ran above the unit density
+of M2.
+
+*Fix:* the MP2 count is chosen for the follower current, not for a nominal 0.2 mA
+a unit: 39 units leave I3 = 1.94 mA for 7 M3 units at tt (noise bench, i3_ma), the
+density of an M2 unit. A sweep of the MP2 count from 26 to 32 units (copies of the tt
+noise run in plain ngspice, without signoff's start-up settings, so read for
+the trend only) showed the cancellation residual best near 29 units of
+the 25-unit design and the noise figure best with slightly more follower current.
+
+F7. No noise figure margin at slow and hot
+------------------------------------------
+
+*Seen:* with M2 25, M3 5 and MP2 28 units (10.5 mA), ``signoff sim
+signoff/krenca.toml noise --corner ss_hot`` gave nf_max_db = 4.42 against 4.5.
+
+*Cause:* the unit record (below) gives gamma = 1.63 for the NMOS unit, against the
+plan's budget of 1. M2's channel noise is half of the output noise (contribution
+record below), and it falls with gm2.
+
+*Fix:* M2 35, M3 7 and MP2 39 units, back at the plan's currents (13.1 mA at tt,
+tran bench). ss_hot then gave nf_max_db = 3.79, tt 3.23. S11 moved from -14.4 to
+-12.3 dB at tt and the stability margin fell (mu_min 1.10 at ss_hot, at 10 GHz),
+both still inside their rows.
+
+F8. Gate resistance missing from the netlists
+---------------------------------------------
+
+*Seen:* the kit's MOS models have no gate resistance and extraction is capacitance
+only.
+
+*Fix:* krenca_core adds noisy resistors in series with the gates of M2 (2.4 ohm for
+70 fingers of 5 um contacted at both ends) and M3 (10.0 ohm for 14 fingers). In the
+contribution record rg2 is 7.2 % of the output noise power at 0.3 GHz and 6.8 % at
+1.5 GHz; rg3 is 1.2 %. M1's gate resistance is left out: to first order its noise
+reaches M1's drain like M1's channel noise, which the auxiliary path cancels.
+
+F9. Coupling capacitor larger than the layout generator's limit
+---------------------------------------------------------------
+
+*Seen:* CC is a 32 x 32 um cap_mim_m3_1; the kit's Magic generator draws at most
+30 x 30 um.
+
+*Fix (when the core is drawn):* two capacitors of half the area in parallel.
+
+Records
+=======
+
+Unit noise record
+-----------------
+
+``signoff sim records/krenca_records.toml unit_noise --corner tt`` (deck
+records/unit_noise.sp), tt, 27 C, 1 GHz, drain held through a noiseless 1 ohm
+sense resistor:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - gm
+     - gds
+     - S_id (A^2/Hz)
+     - gamma = S_id / (4 k T gm)
+     - Plan's budget
+   * - NMOS unit, nfet_01v8_lvt L 0.15 W 10 nf 2, 0.267 mA, Vds 0.73 V
+       (Vgs 0.743 V)
+     - 2.78 mS
+     - 172 uS
+     - 7.52e-23
+     - 1.63
+     - gamma 1 at gm/Id 8
+   * - MP2 unit, pfet_01v8_lvt L 0.5 W 5, 0.19 mA, Vsd 1.07 V (Vsg 1.21 V)
+     - 0.474 mS
+     - 28.9 uS
+     - 6.26e-24
+     - 0.80
+     - gamma 0.8 at gm/Id about 3
+
+The NMOS unit is noisier than budgeted (R5): its gm/Id is 10.4 and its gamma 1.63.
+That is why the auxiliary and follower currents stay at the plan's values (F7). MP2
+meets its budget (R3).
+
+Largest noise contributions
+---------------------------
+
+``make noise-contributions`` (``signoff sim records/krenca_records.toml
+noise_contributions --corner tt``, deck records/noise_contributions.sp), schematic,
+tt, share of the output noise power:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - 0.3 GHz
+     - 1.5 GHz
+   * - M2 channel
+     - 51.2 %
+     - 49.9 %
+   * - RF (body 17.1 %, contact heads 7.1 %)
+     - 24.2 %
+     - 24.2 %
+   * - M3 channel
+     - 10.6 %
+     - 10.3 %
+   * - rg2, M2's gate resistance
+     - 7.2 %
+     - 6.8 %
+   * - MP2 channel
+     - 4.9 %
+     - 4.7 %
+   * - M1 channel (cancelled)
+     - 0.2 %
+     - 2.5 %
+   * - rg3, M3's gate resistance
+     - 1.2 %
+     - 1.2 %
+   * - bias filter resistor RBP
+     - 0.1 %
+     - below 0.05 %
+
+M1's own channel noise is cancelled to 0.2 % at 0.3 GHz; its residue grows to 2.5 %
+at 1.5 GHz, where the capacitance at vin and vx shifts the phase of the two paths.
+The bias diode's noise (R4) is filtered below 0.1 %.
