@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 and the plan. Each finding below was shown with a failing case. The table keeps the
 case, its severity, the fix taken or the reason for none, and the test or run that
 covers it now. A second review of the plan brought findings S1 and S2. Findings D1
-and D2 came from the first simulations of this design and changed the plan.
+to D3 came from the first simulations of this design and changed the plan.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +29,9 @@ and D2 came from the first simulations of this design and changed the plan.
      - Gain at slow and hot, 1.5 GHz, had no margin once the output pole, the
        conductance at vx and gds3 were counted.
      - blocks gain
-     - Gain budgeted with Gx and Go. Cascode on M2 or a longer unit finger is the
-       next step if the first cut shows less than 14 dB there.
+     - Gain budgeted with Gx and Go. Cascode on M2 or a longer unit finger was the
+       next step below 14 dB there; the first cut gives 15.4 dB at ss_hot, so
+       neither was needed.
      - ac bench (gain row) at every corner
    * - R3
      - pfet_01v8 has a threshold near 1.0 V, so vbp cannot carry the load currents
@@ -52,8 +53,9 @@ and D2 came from the first simulations of this design and changed the plan.
      - With gamma = 1 and the devices at 358 K, slow and hot at 1.5 GHz reaches 4.7
        to 5.3 dB at the nominal currents.
      - blocks nf
-     - Noise budgeted at the corner's temperature. The auxiliary and follower
-       densities follow D1.
+     - Noise budgeted at the corner's temperature. The unit record gives
+       gamma = 1.63 for the NMOS unit, so the auxiliary and follower currents stay
+       at the plan's values (35 M2 and 7 M3 units); ss_hot then reads 3.8 dB.
      - noise bench at ss_hot; unit noise record
    * - R6
      - The input capacitance is 1.1 to 1.4 pF, not 0.5 pF, so the S11 margin is
@@ -67,8 +69,9 @@ and D2 came from the first simulations of this design and changed the plan.
      - degrades gain and iip3
      - Replica of two diode-connected unit fingers, the upper one with its body on
        its source, so that rfout = Vgs1.
-     - noise bench prints i3_ma and rfout_v, tran bench prints rfout_v, at every
-       corner; cancellation figure over the mismatch run
+     - noise and tran benches print i3_ma and rfout_v at every corner (tran reads
+       I3 through the 0 V ammeter in krenca_lna); cancellation figure over the
+       mismatch run
    * - R8
      - One vbp line cannot bias MP2 at a high overdrive and the replica's PMOS at a
        low one.
@@ -107,9 +110,11 @@ and D2 came from the first simulations of this design and changed the plan.
        the start-up time then reads near zero.
      - degrades power-down
      - Own row power_down_current (at most 10 uA at every corner). The startup
-       post script refuses a record that was already settled before release.
+       post script prints the power-down current first, and no settle_ns for a
+       record that was already settled before release.
      - startup bench (startup and power_down_current rows); planted fault
-       pd_switches_open
+       pd_switch_polarity (the ibias switch driven from the inverter output), which
+       the power_down_current row must catch
    * - D1
      - nfet_01v8 at L 0.15 um needs about 0.95 V of Vgs at gm/Id 8 in this kit, not
        0.6 V, so vbsf = 2 Vgs would sit above the supply.
@@ -124,3 +129,12 @@ and D2 came from the first simulations of this design and changed the plan.
      - krenca_core has vx and vdd_follower as ports, joined inside krenca_lna. The
        noise bench places the core and bias network apart.
      - noise bench (cancel_db, i3_ma)
+   * - D3
+     - The kit's p-well to deep n-well diode on rfout raised the two-tone record's
+       floor to about -102 dBV, so iip3 read -12.9 dBm at tt with an IM3 slope of
+       0.2.
+     - blocks iip3 as evidence
+     - The junction is entered as its capacitance at the operating reverse bias,
+       from the kit's parameters and with its process corner.
+     - twotone bench (im3_floor_margin_db, slopes) at every corner; doc/failures.rst
+       F5

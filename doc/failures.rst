@@ -132,6 +132,19 @@ F9. Coupling capacitor larger than the layout generator's limit
 
 *Fix (when the core is drawn):* two capacitors of half the area in parallel.
 
+F10. The power-down fault voided its own row
+--------------------------------------------
+
+*Seen:* the first whole run with the planted fault pd_switch_polarity reported no
+catch: every startup run of the faulted copy gave no value, because the post script
+stopped on the settling time (the faulted amplifier never settles) before the
+power-down current could count.
+
+*Fix:* the startup post script prints idd_pd_ua first and leaves settle_ns out, with
+its reason on stderr, when a record cannot be timed. The faulted copy then reads
+251 uA in power-down at tt and fails the power_down_current row, and the startup row
+fails on its missing figure.
+
 Records
 =======
 

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -57,15 +58,24 @@ def tran():
 
 
 def startup():
+    """Power-down current, then the settling time.
+
+    A record that cannot be timed (power-down did not act, or it never settles) still
+    gives its power-down current, and prints no settle_ns, so the startup row fails on
+    the missing figure while the power-down row is judged.
+    """
     table = read_table(os.path.join(run_folder(), "startup.dat"), 3)
     time, output, current = table.T
     figure("idd_pd_ua", 1e6 * window_mean(time, current, POWER_DOWN_WINDOW))
-    figure("settle_ns", 1e9 * settle_time(time, current, output))
+    try:
+        settle = settle_time(time, current, output)
+    except MeasurementError as error:
+        print(f"settle_ns not measured: {error}", file=sys.stderr)
+        return
+    figure("settle_ns", 1e9 * settle)
 
 
 if __name__ == "__main__":
-    import sys
-
     benches = {"tran": tran, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit("usage: python3 -m krenca.transient tran|startup")

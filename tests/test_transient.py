@@ -46,6 +46,18 @@ def test_startup_main(tmp_path, monkeypatch, capsys):
     assert float(lines["settle_ns"]) == pytest.approx(100 * np.log(50), abs=2)
 
 
+def test_startup_without_power_down_gives_current_only(tmp_path, monkeypatch, capsys):
+    current = np.full(TIME.size, 13e-3)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([TIME, np.full(TIME.size, 0.75), current]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    transient.startup()
+    captured = capsys.readouterr()
+    lines = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert float(lines["idd_pd_ua"]) == pytest.approx(13e3)
+    assert "settle_ns" not in lines
+    assert "power-down did not act" in captured.err
+
+
 def test_tran_main(tmp_path, monkeypatch, capsys):
     time = np.arange(1.58e-6, 1.63e-6, 5e-12)
     tone = np.where(time >= 1.6e-6, np.sin(2 * np.pi * 1e9 * time), 0.0)
