@@ -223,3 +223,62 @@ tt, share of the output noise power:
 M1's own channel noise is cancelled to 0.2 % at 0.3 GHz; its residue grows to 2.5 %
 at 1.5 GHz, where the capacitance at vin and vx shifts the phase of the two paths.
 The bias diode's noise (R4) is filtered below 0.1 %.
+
+Crossings record
+----------------
+
+``make crossings`` (records/krenca_crossings.toml), schematic, ac, tran and startup
+at the crossings of the specification's ranges. Every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - gain_min_db
+     - s11_max_db
+     - tran gain_1g_db
+     - idd_ma
+     - i3_ma
+     - rfout_v
+     - settle_ns
+     - idd_pd_ua
+   * - ss, 1.7 V, -40 C, res and cap low
+     - 15.53
+     - -11.70
+     - 15.59
+     - 12.25
+     - 1.77
+     - 0.796
+     - 637
+     - 0.0003
+   * - ff, 1.7 V, 85 C, res and cap low
+     - 13.99
+     - -12.56
+     - 14.03
+     - 13.15
+     - 1.96
+     - 0.694
+     - 596
+     - 4.79
+   * - ss, 1.8 V, 27 C, res and cap low
+     - 15.17
+     - -12.25
+     - 15.24
+     - 12.77
+     - 1.89
+     - 0.788
+     - 648
+     - 0.0018
+   * - ff, 1.8 V, 27 C, res and cap high
+     - 15.30
+     - -12.30
+     - 15.35
+     - 13.38
+     - 2.01
+     - 0.710
+     - 796
+     - 0.24
+
+Fast and hot at the low supply is the tightest crossing: the gain keeps 1.0 dB of
+margin there, and the power-down leakage of the wide low-threshold devices reaches
+4.8 uA against the 10 uA of the power_down_current row.
