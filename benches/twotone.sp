@@ -4,7 +4,8 @@ krenca twotone: third-order intercept from tones at 1.0 and 1.1 GHz
 
 * the post script prints the record's floor as a margin: the largest line at odd
 * multiples of 50 MHz from 0.85 to 1.25 GHz, where no product falls, under the weaker
-* im3 line at -45 dBm; tightening reltol from 1e-6 to 1e-7 did not move that floor
+* im3 line at -45 dBm. with a 5 ps step that margin fell to 1 dB at ss_cold; a 2.5 ps
+* step gives 15.8 dB or more at every corner, and moved iip3 by under 0.03 dB
 .option reltol=1e-7 abstol=1e-16 vntol=1e-10 method=gear maxord=2
 
 vdd vdd 0 {vdd}
@@ -27,13 +28,13 @@ rmixer rfout 0 2k noisy=0
 
 .control
 set wr_singlescale
-tran 5p 25n 0 5p
+tran 2.5p 25n 0 2.5p
 linearize v(rfout)
 wrdata twotone_45.dat v(rfout)
 destroy all
 alter @vlower[sin] = [ 0 11.247m 1g ]
 alter @vupper[sin] = [ 0 11.247m 1.1g ]
-tran 5p 25n 0 5p
+tran 2.5p 25n 0 2.5p
 linearize v(rfout)
 wrdata twotone_35.dat v(rfout)
 .endc

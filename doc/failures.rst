@@ -145,6 +145,23 @@ its reason on stderr, when a record cannot be timed. The faulted copy then reads
 251 uA in power-down at tt and fails the power_down_current row, and the startup row
 fails on its missing figure.
 
+F11. Two-tone floor from the time step at ss_cold
+------------------------------------------------
+
+*Seen:* the whole run after the follower ammeter was added printed
+im3_floor_margin_db = 1.0 at ss_cold (20.4 dB in the run before it), although iip3
+read -1.54 and -1.55 dBm at the two levels. The residue held lines 50 MHz either
+side of the tones, so the record, not the amplifier, had moved.
+
+*Cause:* the simulator's step choice. Copies of that ss_cold run gave 20.4 to
+20.5 dB with reltol 1e-8, with a 2.5 ps step, or with the window moved 20 ns later,
+and iip3 within 0.02 dB. reltol 1e-8 alone moved the other corners (tt fell to
+11.8 dB), so it was not taken.
+
+*Fix:* the twotone bench steps at 2.5 ps. ``signoff sim signoff/krenca.toml twotone``
+at each corner then gave margins of 19.6 (tt), 15.8 (ss_hot), 20.5 (ss_cold) and
+21.1 dB (ff_cold), with IM3 slopes from 2.98 to 3.03.
+
 Records
 =======
 
