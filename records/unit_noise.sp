@@ -2,14 +2,14 @@ krenca unit noise: channel noise and gm of one NMOS unit finger and one MP2 unit
 * each device has its drain held by a dc source through a noiseless 1 ohm sense
 * resistor, so the output noise density over 1 ohm is the drain current noise S_id;
 * the gate voltage is found by a dc sweep that hits the unit current, and gm and gds
-* come from small dc steps around that point; gamma = S_id / (4 k T gm)
+* are the slopes of dc sweeps at that point; gamma = S_id / (4 k T gm)
 
 * NMOS unit: nfet_01v8_lvt L 0.15, W 10, two 5 um fingers, at the M2 unit current
 * 0.267 mA with vds = rfout, about 0.73 V
 vdn dn_supply 0 0.73
 rsn dn_supply dn 1 noisy=0
 vgn gn 0 dc 0.7 ac 1
-xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=10.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+xn dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 
 * PMOS unit: pfet_01v8_lvt L 0.5, W 5, at the MP2 unit current 0.19 mA with
 * vsd = vdd - rfout, about 1.07 V
