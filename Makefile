@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := krenca_match krenca_aux krenca_follower krenca_bias
-NETLISTS := $(CELLS:%=build/%.spice)
+LEAVES := krenca_match krenca_aux krenca_follower krenca_bias
+NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -16,6 +16,10 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
+
+# the core's schematic for lvs and for --schematic runs: its level and the three leaves
+build/krenca_core.spice: spice/krenca_core.spice build/krenca_match.spice build/krenca_aux.spice build/krenca_follower.spice
+	cat $^ > $@
 
 characterise: netlist
 	@for bench in ac noise twotone stability tran startup; do \

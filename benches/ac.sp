@@ -1,5 +1,4 @@
 krenca ac: gain from the pad and input match, 0.3 to 1.5 GHz
-.include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
 vdd vdd 0 {vdd}

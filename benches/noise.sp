@@ -1,8 +1,7 @@
 krenca noise: noise figure from .noise, and the residual of the matching device's noise
-* the core and bias are placed apart from krenca_lna so that vx can be probed with a
-* current (as the matching device's drain noise) and the follower's current read
-
-.include spice/krenca_core.spice
+* the core and bias are placed apart from krenca_lna, with its wire loads between them,
+* so that vx can be probed with a current (as the matching device's drain noise) and the
+* follower's current read
 
 vdd vdd 0 {vdd}
 vfollower vdd_follower 0 {vdd}
@@ -18,6 +17,8 @@ cpad pad 0 150f
 
 xcore pad rfout vx vbp vbsf vdd vdd_follower 0 krenca_core
 xbias ibias pd vbp vbsf vdd 0 krenca_bias
+cw_vbp vbp 0 6f
+cw_vbsf vbsf 0 6f
 iprobe 0 vx dc 0 ac 0
 
 * mixer load

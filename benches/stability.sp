@@ -1,5 +1,4 @@
 krenca stability: K and mu from S-parameters, 10 MHz to 10 GHz, 50 ohm ports
-.include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 krenca startup: release of power-down until supply current and output settle
-.include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
-krenca tran: whole circuit from power-down, gain of a 1 GHz tone, idle and follower currents
-.include spice/krenca_core.spice
+krenca tran: whole circuit from power-down, gain of a 1 GHz tone and idle current
 .include spice/krenca_lna.spice
 
 vdd vdd 0 {vdd}
@@ -22,9 +21,8 @@ rmixer rfout 0 2k noisy=0
 .control
 set wr_singlescale
 tran 5p 1.63u 1.58u 20p
-linearize v(pad) v(rfout) vdd#branch v.xdut.vfollower#branch
+linearize v(pad) v(rfout) vdd#branch
 let idd = -vdd#branch
-let i3 = v.xdut.vfollower#branch
-wrdata tran.dat v(pad) v(rfout) idd i3
+wrdata tran.dat v(pad) v(rfout) idd
 .endc
 .end

@@ -1,5 +1,4 @@
 krenca twotone: third-order intercept from tones at 1.0 and 1.1 GHz
-.include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
 * the post script prints the record's floor as a margin: the largest line at odd

@@ -46,19 +46,18 @@ def settle_time(time, current, level, release=RELEASE, final_window=FINAL_WINDOW
 
 
 def tran():
-    table = read_table(os.path.join(run_folder(), "tran.dat"), 5)
-    time, pad, output, current, follower = table.T
+    table = read_table(os.path.join(run_folder(), "tran.dat"), 4)
+    time, pad, output, current = table.T
     pad_amplitude, output_amplitude = (tone_amplitudes(time, trace, [TONE], TONE_WINDOW)[0] for trace in (pad, output))
     if pad_amplitude == 0:
         raise MeasurementError("no tone at the pad")
     figure("gain_1g_db", 20 * np.log10(output_amplitude / pad_amplitude))
     figure("idd_ma", 1e3 * window_mean(time, current, IDLE_WINDOW))
-    figure("i3_ma", 1e3 * window_mean(time, follower, IDLE_WINDOW))
     figure("rfout_v", window_mean(time, output, IDLE_WINDOW))
 
 
 def startup():
-    """Power-down current, then the settling time.
+    """Power-down current, peak output after release, then the settling time.
 
     A record that cannot be timed (power-down did not act, or it never settles) still
     gives its power-down current, and prints no settle_ns, so the startup row fails on
@@ -67,6 +66,10 @@ def startup():
     table = read_table(os.path.join(run_folder(), "startup.dat"), 3)
     time, output, current = table.T
     figure("idd_pd_ua", 1e6 * window_mean(time, current, POWER_DOWN_WINDOW))
+    after = time >= RELEASE
+    if not np.any(after):
+        raise MeasurementError("record ends before release")
+    figure("rfout_peak_v", output[after].max())
     try:
         settle = settle_time(time, current, output)
     except MeasurementError as error:

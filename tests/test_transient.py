@@ -43,7 +43,19 @@ def test_startup_main(tmp_path, monkeypatch, capsys):
     transient.startup()
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["idd_pd_ua"]) == pytest.approx(1.0)
+    assert float(lines["rfout_peak_v"]) == pytest.approx(0.7, abs=1e-3)
     assert float(lines["settle_ns"]) == pytest.approx(100 * np.log(50), abs=2)
+
+
+def test_startup_peak_is_taken_after_release(tmp_path, monkeypatch, capsys):
+    current = trace(10e-3, 100e-9) + 1e-6
+    bump = 0.9 * np.exp(-(((TIME - transient.RELEASE - 300e-9) / 100e-9) ** 2))
+    output = np.where(TIME < transient.RELEASE, 1.2, trace(0.7, 50e-9) + bump)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([TIME, output, current]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    transient.startup()
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["rfout_peak_v"]) == pytest.approx(1.6, abs=0.01)
 
 
 def test_startup_without_power_down_gives_current_only(tmp_path, monkeypatch, capsys):
@@ -64,14 +76,12 @@ def test_tran_main(tmp_path, monkeypatch, capsys):
     pad = 0.7 + 3e-3 * tone
     output = 0.74 - 15e-3 * tone
     current = np.where(time < 1.6e-6, 10e-3, 11e-3)
-    follower = np.where(time < 1.6e-6, 2e-3, 3e-3)
-    np.savetxt(tmp_path / "tran.dat", np.column_stack([time, pad, output, current, follower]))
+    np.savetxt(tmp_path / "tran.dat", np.column_stack([time, pad, output, current]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     transient.tran()
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["gain_1g_db"]) == pytest.approx(20 * np.log10(5), abs=1e-3)
     assert float(lines["idd_ma"]) == pytest.approx(10.0)
-    assert float(lines["i3_ma"]) == pytest.approx(2.0)
     assert float(lines["rfout_v"]) == pytest.approx(0.74, abs=1e-4)
 
 

@@ -44,7 +44,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 0 0 1 {name=l1 lab=vss}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l2 lab=vdd}
-T {35 units, gm2 = 5 gm3 = (1 + RF/Rs) gm3;
+T {35 units, gm2 = 5 gm3, near 1 + RF/Rs;
 35 rather than 25 for noise figure margin at ss, 85 C} 80 10 0 0 0.2 0.2 {}
 T {39 units at 0.19 mA, 7.4 mA: leaves i3 = 7 M3 units
 at the M2 unit current} 80 -150 0 0 0.2 0.2 {}

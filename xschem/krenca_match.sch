@@ -6,7 +6,7 @@ S {}
 E {}
 T {12 units, rin below 50 ohm} 170 60 0 0 0.2 0.2 {}
 T {16 units carry m1's 3.2 mA} 180 -215 0 0 0.2 0.2 {}
-T {l for 200 ohm, head included} 80 -30 0 0 0.2 0.2 {}
+T {l 2.69 rather than 2.245: gain and noise margin at ff, 1.7 V, 85 C} 80 -30 0 0 0.2 0.2 {}
 N 420 -130 420 -100 {lab=vx}
 N 420 -100 420 10 {lab=vx}
 N 250 -100 420 -100 {lab=vx}
@@ -56,7 +56,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 250 -60 0 0 {name=RF
 W=5.73
-L=2.245
+L=2.69
 model=res_high_po
 spiceprefix=X
 mult=1
