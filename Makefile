@@ -1,12 +1,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := krenca_match krenca_aux krenca_follower krenca_bias
 NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist characterise test unit signoff clean noise-contributions crossings
+.PHONY: all netlist layout extract characterise test unit signoff clean noise-contributions crossings
 
-all: netlist characterise
+all: netlist extract characterise
 
 netlist: $(NETLISTS)
 
@@ -21,17 +22,32 @@ build/%.spice: xschem/%.sch
 build/krenca_core.spice: spice/krenca_core.spice build/krenca_match.spice build/krenca_aux.spice build/krenca_follower.spice
 	cat $^ > $@
 
-characterise: netlist
+# the core is drawn and extracted again on every call, so that no extraction of an older
+# drawing is ever simulated
+layout:
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/krenca_core.tcl > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@test -s build/layout/krenca_core.gds && test -s build/layout/krenca_core.budget \
+	  || { cat build/layout/magic.log; echo "layout script wrote no GDS or budget" >&2; exit 1; }
+
+extract: netlist layout
+	@rm -rf build/extracted build/extracted_own && mkdir -p build/extracted_own
+	signoff extract signoff/krenca_core.toml krenca_core
+	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
+	  build/extracted_own/krenca_core.spice
+
+characterise: netlist extract
 	@for bench in ac noise twotone stability tran startup; do \
 	  signoff sim signoff/krenca.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).log 2>&1 \
 	    || { cat build/$$bench.$(CORNER).log; exit 1; }; \
 	  head -n 1 build/$$bench.$(CORNER).log; \
 	done
 
-unit:
+unit: extract
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist extract
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
@@ -39,7 +55,7 @@ signoff: netlist
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: netlist unit signoff
+test: netlist extract unit signoff
 
 clean:
 	rm -rf build

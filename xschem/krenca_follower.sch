@@ -13,10 +13,6 @@ N -120 110 -120 160 {lab=vbsf}
 N 20 30 20 80 {lab=rfout}
 N 20 80 120 80 {lab=rfout}
 N 20 -30 20 -80 {lab=vdd}
-N 20 -80 200 -80 {lab=vdd}
-N 200 -80 200 -30 {lab=vdd}
-N 200 30 200 80 {lab=rfout}
-N 120 80 200 80 {lab=rfout}
 C {devices/ipin.sym} -260 0 0 0 {name=p1 lab=vx}
 C {devices/iopin.sym} 120 80 1 0 {name=p2 lab=rfout}
 C {devices/ipin.sym} -120 160 3 0 {name=p3 lab=vbsf}
@@ -53,15 +49,10 @@ spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@mult"
 }
-C {devices/capa.sym} 200 0 0 0 {name=CPW
-m=1
-value="'4.425e-11*sw_pw_dnw_cj + 9.41e-15'"
-footprint=1206
-device="junction capacitance"}
 T {7 units in deep n-well, body on source: gm3 = gm2 / 5} 80 -40 0 0 0.2 0.2 {}
 T {2 pF, bottom plate c1 on vx} -260 -70 0 0 0.2 0.2 {}
 T {40 kohm, 1.9 MHz corner with cc} -360 110 0 0 0.2 0.2 {}
-T {p-well island 6.4 x 9.8 um to deep n-well: 62.7 um2, 32.4 um,
-the kit's pw2dn junction at 1.05 V reverse bias, 26 fF at tt;
-its diode model is not used: its near-zero series resistance
-raises the two-tone floor of a transient to -102 dBV} 240 20 0 0 0.2 0.2 {}
+T {the p-well island's junction to deep n-well is not drawn here:
+the project's extraction adds it from the layout (kit pw2dn
+capacitance at the corner, its diode model raises the
+two-tone floor)} 240 20 0 0 0.2 0.2 {}
