@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout extract characterise test unit signoff clean noise-contributions crossings
+.PHONY: all netlist layout extract characterise test unit signoff clean noise-contributions crossings twotone-extracted
 
 all: netlist extract characterise
 
@@ -62,11 +62,11 @@ clean:
 
 # records outside CI
 
-noise-contributions: netlist
+noise-contributions: netlist extract
 	signoff sim records/krenca_records.toml noise_contributions --corner $(CORNER) > build/noise_contributions.$(CORNER).log
 	python3 -m krenca.contributions build/signoff/krenca_records.sim.noise_contributions/spec/noise_contributions/$(CORNER)/contributions.dat
 
-crossings: netlist
+crossings: netlist extract
 	@for corner in ss_cold_low ff_hot_low ss_res_low ff_res_high; do \
 	  for bench in ac tran startup; do \
 	    signoff sim records/krenca_crossings.toml $$bench --corner $$corner > build/crossing.$$bench.$$corner.log 2>&1 \
@@ -74,3 +74,20 @@ crossings: netlist
 	    head -n 1 build/crossing.$$bench.$$corner.log; \
 	  done; \
 	done
+
+# the page is written whatever fails, with the failure in place of the table
+TWOTONE_RUN := build/signoff/krenca_extracted_records.sim.twotone_sweep/spec/twotone_sweep/tt
+
+twotone-extracted:
+	@mkdir -p build doc
+	@failure=; log=; \
+	$(MAKE) extract || failure="make extract exited with status $$?, so the sweep was not run"; \
+	if [ -z "$$failure" ]; then \
+	  log=build/twotone_extracted.tt.log; \
+	  signoff sim records/krenca_extracted_records.toml twotone_sweep --corner tt > $$log 2>&1 \
+	    || failure="signoff sim exited with status $$?"; \
+	  cat $$log; \
+	fi; \
+	python3 -m krenca.sweep page doc/twotone_extracted.rst $(TWOTONE_RUN) --failure "$$failure" $${log:+--log $$log}; \
+	echo "wrote doc/twotone_extracted.rst"; \
+	test -z "$$failure"
