@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout extract characterise test unit signoff clean noise-contributions crossings twotone-extracted
+.PHONY: all netlist layout extract layout-plot characterise test unit signoff clean noise-contributions crossings twotone-extracted
 
 all: netlist extract characterise
 
@@ -36,6 +36,10 @@ extract: netlist layout
 	signoff extract signoff/krenca_core.toml krenca_core
 	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
 	  build/extracted_own/krenca_core.spice
+
+# the layout picture of the README, drawn with KLayout's python module
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_core.gds doc/plots/krenca_core_layout.png
 
 characterise: netlist extract
 	@for bench in ac noise twotone stability tran startup; do \

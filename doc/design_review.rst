@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 and the plan. Each finding below was shown with a failing case. The table keeps the
 case, its severity, the fix taken or the reason for none, and the test or run that
 covers it now. A second review of the plan brought findings S1 and S2. Findings D1
-to D3 came from the first simulations of this design and changed the plan.
+to D3 came from the first simulations of this design and changed the plan. A review
+of the built amplifier and of the drawing plan brought L1 to L8.
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +70,9 @@ to D3 came from the first simulations of this design and changed the plan.
      - degrades gain and iip3
      - Replica of two diode-connected unit fingers, the upper one with its body on
        its source, so that rfout = Vgs1.
-     - noise and tran benches print i3_ma and rfout_v at every corner (tran reads
-       I3 through the 0 V ammeter in krenca_lna); cancellation figure over the
-       mismatch run
+     - noise bench prints i3_ma and rfout_v at every corner on the extracted core
+       (the follower's supply is driven apart there, L3); tran prints rfout_v;
+       cancellation figure over the mismatch run
    * - R8
      - One vbp line cannot bias MP2 at a high overdrive and the replica's PMOS at a
        low one.
@@ -101,10 +102,10 @@ to D3 came from the first simulations of this design and changed the plan.
      - The kit's MOS models have no gate resistance and extraction is capacitance
        only, so the nf row could pass while the amplifier misses 4.5 dB.
      - degrades nf
-     - Unit fingers are 5 um wide, contacted at both ends. krenca_core carries the
-       estimated gate resistance of M2 and M3 as noisy resistors in series with
-       their gates.
-     - noise bench at every corner; effect recorded in doc/failures.rst
+     - Unit fingers are 5 um wide, contacted at both ends. Before drawing,
+       krenca_core carried the estimated gate resistance of M2 and M3; once drawn,
+       the project's extraction carries every finger's (L5).
+     - noise bench at every corner on the extracted core; design failures F8
    * - S2
      - A power-down that does not switch the amplifier off passed every row, because
        the start-up time then reads near zero.
@@ -138,3 +139,70 @@ to D3 came from the first simulations of this design and changed the plan.
        from the kit's parameters and with its process corner.
      - twotone bench (im3_floor_margin_db, slopes) at every corner; doc/failures.rst
        F5
+   * - L1
+     - Fast and hot at low supply (ff, 1.7 V, 85 C, passives low) was only a
+       crossing, yet gave the least margin of nf (4.07 dB) and gain (13.99 dB).
+     - degrades nf and gain
+     - ff_hot is the fifth locked corner. Three recorded sizings; RF 2.69 um long
+       was kept (design failures F12).
+     - every row at ff_hot in CI: nf 3.81 dB and gain 14.10 dB there on the
+       extracted core
+   * - L2
+     - The replica's PMOS source MPR1 is 10 mV beyond saturation at ss, 1.7 V,
+       -40 C, where vbsf starts to follow the supply.
+     - degrades gain and iip3 at the edge
+     - No fix: 50 mV can't be had without losing rfout = Vgs1, because the
+       saturation voltage is near its weak-inversion floor. The record shows the
+       edge costs no row.
+     - replica headroom record (dc sweep of vdd at ss_cold, design failures);
+       every row at ss_cold
+   * - L3
+     - krenca_lna held a 0 V ammeter between vdd and the follower, an ideal source
+       inside the IP.
+     - blocks R7's evidence once drawn
+     - krenca_lna joins vdd_follower to vdd by a wire. The drawn core keeps
+       vdd_follower as its own labelled strap, and the noise bench drives it apart
+       with krenca_lna's core-to-bias wire loads.
+     - noise bench (i3_ma) at every corner on the extracted core
+   * - L4
+     - After release rfout rises to about 1.65 V for some 300 ns at ss_cold, and
+       nothing printed it.
+     - datasheet
+     - The startup bench prints rfout_peak_v.
+     - startup bench at every corner (1.58 to 1.83 V on the extracted core)
+   * - L5
+     - Once drawn, the gate resistors vanish from the simulated netlist and the
+       noise figure reads low; a merged device line would give a value 70 times
+       off.
+     - degrades nf
+     - krenca/extraction.py turns signoff's extraction into the project's own, with
+       a resistor for every MOS line from its finger count (drawn finger width,
+       poly sheet and head licons at the corner).
+     - tests/test_extraction.py, which holds the drawn core's M1, M2 and M3 to the
+       hand figures of F8 within 10 %; noise bench on the extracted core
+   * - L6
+     - CPW was an ideal capacitor in krenca_follower, which LVS refuses, and Magic
+       extracts only a fixed overlap part of that junction.
+     - blocks lvs; degrades the output pole
+     - CPW left the leaf. The generator adds the kit's pw2dn junction of the drawn
+       island at the corner, less Magic's 120 aF/um2 overlap. CC needed no split in
+       the schematic, because signoff compares the merged MIM area.
+     - lvs of krenca_core; twotone bench's floor margin on the extracted core
+       (11.5 dB at ss_hot, 14.7 to 18.5 dB elsewhere)
+   * - L7
+     - The common source of M1 and M2 carries 12.6 mA, and capacitance-only
+       extraction shows no strap resistance.
+     - degrades gain and cancellation
+     - The layout script computes each high-current strap's resistance beside it
+       (common source 0.052 ohm) and writes a budget that the generator adds in
+       series.
+     - gain and cancellation on the extracted core at every corner
+   * - L8
+     - Once drawn, a fault patched into a core schematic moves no row, and an old
+       extraction could be simulated.
+     - blocks the faults
+     - The circuit fault sits in krenca_bias. The layout fault is a missing via in
+       the drawn core, caught by lvs. ``make extract`` redraws and re-extracts on
+       every call.
+     - faults in signoff/krenca.toml (pd_switch_polarity) and
+       signoff/krenca_core.toml (missing_vx_via)

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building krenca, with its cause and its fix. Figures name the
-run that made them; all come from the schematic (no layout exists yet).
+run that made them and say whether they come from the schematic or from the extracted
+core (the project's extraction of the drawn core, with the bias network's schematic).
 
 F1. nfet_01v8 needs too much gate voltage for the replica stack
 ---------------------------------------------------------------
@@ -162,8 +163,182 @@ and iip3 within 0.02 dB. reltol 1e-8 alone moved the other corners (tt fell to
 at each corner then gave margins of 19.6 (tt), 15.8 (ss_hot), 20.5 (ss_cold) and
 21.1 dB (ff_cold), with IM3 slopes from 2.98 to 3.03.
 
+F12. Sizing toward the margins at ff_hot
+----------------------------------------
+
+*Seen:* the fifth corner (ff, 1.7 V, 85 C, resistors and capacitors low) left 0.43 dB
+of noise figure margin and 0.99 dB of gain margin on the schematic, before the
+extraction takes its share.
+
+*Attempts:* three sizings, each run with the noise, ac and stability benches at tt,
+ss_hot and ff_hot and the tran bench at tt (``signoff sim signoff/krenca.toml BENCH
+--corner C`` on copies of the project, schematic with the estimated wire loads and
+gate resistors of that time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - nf ff_hot
+     - gain ff_hot
+     - nf tt at 1 GHz
+     - s11 worst of three
+     - mu ss_hot
+     - idd tt
+   * - as built: M2 35, M3 7, MP2 39, RF L 2.245 um
+     - 4.07 dB
+     - 13.99 dB
+     - 3.18 dB
+     - -12.34 dB
+     - 1.097
+     - 13.1 mA
+   * - 1: M2 45, M3 9, MP2 50, RF L 2.245 um
+     - 3.70 dB
+     - 14.09 dB
+     - 2.87 dB
+     - -10.73 dB
+     - 1.052
+     - 15.7 mA
+   * - 2: M2 38, M3 7, MP2 42, RF L 2.69 um
+     - 3.71 dB
+     - 14.45 dB
+     - 2.88 dB
+     - -11.83 dB
+     - 1.068
+     - 13.8 mA
+   * - 3: M2 35, M3 7, MP2 39, RF L 2.69 um
+     - 3.80 dB
+     - 14.32 dB
+     - 2.96 dB
+     - -12.41 dB
+     - 1.085
+     - 13.1 mA
+
+*Kept:* attempt 3. More auxiliary units (1) buy noise figure but barely move the gain,
+because the gain is set by 1 + RF/Rs and by Go against gm3, and they cost S11 and mu.
+A longer RF (2 and 3) raises the gain at every corner. Every attempt lowered mu at
+ss_hot, so none kept that margin whole; attempt 3 costs the least of it (0.012) and
+no S11 or current, and it leaves the unit counts, and so the drawing, as they were.
+``make crossings`` was run again on it, on the extracted core (crossings record).
+
+F13. signoff reads resistor and capacitor values as numbers
+-----------------------------------------------------------
+
+*Seen:* the first extraction with corner terms wrote the junction as
+``'8.41e-11*sw_pw_dnw_cj-9.64e-15'`` and the gate resistors as
+``'(rp1*2.78+rcp1/2)/2'``; every bench then stopped with "cannot read the value".
+
+*Cause:* signoff counts the extraction's ideal resistors and capacitors as wiring and
+reads their values as plain numbers.
+
+*Fix:* each element carries its typical value, and an ngspice ``scale`` expression
+with the kit's corner parameter that is 1 at typical. The generator's tests evaluate
+both at typical and at moved parameters.
+
+F14. Wide-metal spacing where the pieces were joined
+----------------------------------------------------
+
+*Seen:* the first assembly of the three pieces gave Magic and KLayout errors: met2.3a
+and m2.3ab beside the follower's drain pin, met3.3d and m3.3cd between vss and vin,
+and via2 enclosure (m3.4) at every channel via.
+
+*Cause:* a 6 um wide riser on the 1 um follower pin, and the vss join that merged the
+passives' rail with the nmos strap, made metal more than 3 um wide in both
+directions, which needs 0.28 um (m2) and 0.4 um (m3) to unrelated metal; the nmos
+piece had drawn vin 0.3 um from its 2.55 um strap. The channel vias were painted to
+the edge of their metal.
+
+*Fix:* a 2.5 um riser, the vss rail joined to the strap in 2 um tabs, and via arrays
+inset by 0.1 um. Both decks then report zero errors.
+
+F15. LVS refused the follower's ideal junction capacitor
+--------------------------------------------------------
+
+*Seen:* the first lvs of krenca_core failed with "the schematic holds ideal elements,
+which can't be drawn: xfollower/CPW".
+
+*Fix:* CPW left krenca_follower. The project's extraction adds the junction from the
+drawn island (80.3 um2, 36.1 um): the kit's pw2dn capacitance at 1.05 V with the
+corner's sw_pw_dnw_cj, less the 120 aF/um2 of pwell over dnwell that Magic's
+technology file already extracts as a fixed overlap. That is 22.5 fF added at tt.
+
+F16. Magic 8.3.629 drops the high-poly marker after a full DRC
+--------------------------------------------------------------
+
+*Seen:* in the passive piece's checks, a ``gds write`` after a ``drc(full)`` check or
+an earlier ``gds write`` in the same session lost layer 86/20, so RF and RB read back
+as res_generic_po and later extractions lost them.
+
+*Fix:* the layout script writes the GDS once, right after drawing, and every check
+(Magic's and KLayout's DRC, extraction) runs on that GDS in a session of its own.
+
+F17. Pin spans read while a cell was selected
+---------------------------------------------
+
+*Seen:* once the assembly read the pieces' pins from their labels, both decks
+reported errors at negative coordinates.
+
+*Cause:* ``findlabel`` left the box where it was while a ``select top cell`` from
+the size query was still active, so every nmos and pmos pin read as the passive
+piece's outline.
+
+*Fix:* the selection is cleared and the box emptied before each label is found, and a
+pin whose span stays empty stops the script.
+
 Records
 =======
+
+Replica headroom record
+-----------------------
+
+``signoff sim records/krenca_records.toml replica_headroom --corner ss_cold`` (deck
+records/replica_headroom.sp), schematic, ss at -40 C with resistors and capacitors
+high, vdd swept from 1.6 to 1.9 V. The margin is MPR1's source-drain voltage less its
+saturation voltage, read on a twin unit at the same terminal voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdd
+     - rfout
+     - I3
+     - MPR1 Vsd
+     - margin
+   * - 1.60 V
+     - 0.761 V
+     - 1.49 mA
+     - 0.052 V
+     - -0.044 V
+   * - 1.70 V
+     - 0.796 V
+     - 1.77 mA
+     - 0.107 V
+     - 0.011 V
+   * - 1.75 V
+     - 0.803 V
+     - 1.83 mA
+     - 0.149 V
+     - 0.053 V
+   * - 1.80 V
+     - 0.806 V
+     - 1.86 mA
+     - 0.196 V
+     - 0.100 V
+   * - 1.90 V
+     - 0.811 V
+     - 1.92 mA
+     - 0.293 V
+     - 0.197 V
+
+At 1.7 V MPR1 is 11 mV beyond saturation. Its source-drain voltage is fixed at
+vdd - 2 Vgs, 0.107 V there, so the margin can only grow by lowering its saturation
+voltage, which already sits in weak inversion. A single MPR1 unit at the same 267 uA,
+ss and -40 C (a plain ngspice run of the kit's model) gave 0.102 V of saturation
+voltage at 64 units and 0.060 V at 256 units, 46 mV of margin for four times the
+width (2560 um2 of gate), and weak inversion sets a floor near 3 kT/q. The 50 mV can't
+be had at a reasonable size without losing rfout = Vgs1. The edge costs no row: from
+1.7 to 1.8 V rfout moves 10 mV and I3 5 %, while in saturation above 1.8 V it moves
+5 mV and 3 % for each 0.1 V, and ss_cold meets every row on the extracted core.
 
 Unit noise record
 -----------------

@@ -40,52 +40,94 @@ high every current branch is off.
 
 ## Results
 
-Figures from `signoff run signoff/krenca.toml` (runs in build/signoff/krenca/), all on
-the schematic with estimated wire loads and gate resistances; no layout exists yet.
-The noise figure is estimated from .noise. Worst over the four corners (tt; ss at
-1.7 V, 85 C and -40 C with high resistors and capacitors; ff at 1.9 V, -40 C with low
-ones) unless a corner is named.
+Figures from `signoff run signoff/krenca.toml` (runs in build/signoff/krenca/). The
+core (krenca_match, krenca_aux and krenca_follower) is simulated as the project's own
+extraction of its drawn layout: Magic's capacitance, with each finger's gate
+resistance, the strap resistance budgets and the follower's well junction added by
+krenca/extraction.py. The bias network krenca_bias is still a schematic, so signoff
+labels every row "met on the schematic". The noise figure is an estimate from .noise.
+Worst over the five corners (tt; ss at 1.7 V, 85 C and -40 C with high resistors and
+capacitors; ff at 1.9 V, -40 C and at 1.7 V, 85 C with low ones) unless a corner is
+named.
 
 | Row | Limit | Result | Where |
 | --- | --- | --- | --- |
-| nf, noise figure 0.3 to 1.5 GHz (.noise estimate) | at most 4.5 dB | 3.79 dB | ss_hot (tt 3.23) |
-| nf_mismatch, at 1 GHz, 30 mismatch samples | at most 4.5 dB | 3.26 dB | tt, worst sample |
-| nf_1g_typical (stretch) | at most 3.0 dB | 3.18 dB, missed | tt |
-| cancellation_mismatch, residual of M1's drain noise | no limit | -18.9 dB | tt, mean and 3 sigma of 30 samples |
-| gain, pad to output, 0.3 to 1.5 GHz | at least 13 dB | 15.0 dB | ff_cold |
-| s11, 0.3 to 1.5 GHz | at most -8 dB | -11.5 dB | ff_cold |
-| s11_stretch | at most -10 dB | -11.5 dB | ff_cold |
-| iip3, tones at 1.0 and 1.1 GHz, -45 dBm | at least -12 dBm | -1.7 dBm | ff_cold |
-| k, 10 MHz to 10 GHz | at least 1 | 1.31 | ss_hot, at 10 GHz |
-| mu, 10 MHz to 10 GHz | at least 1 | 1.10 | ss_hot |
-| supply_current | at most 18 mA | 13.1 mA | tt |
-| function_typical, transient gain at 1 GHz from power-down | at least 13 dB | 15.4 dB | tt |
-| function | at least 13 dB | 15.0 dB | ff_cold |
-| startup, settling after pd falls | at most 2000 ns | 817 ns | ss_cold |
-| power_down_current (own row) | at most 10 uA | 0.085 uA | ss_hot |
+| nf, noise figure 0.3 to 1.5 GHz (.noise estimate) | at most 4.5 dB | 3.81 dB | ff_hot (tt 3.08) |
+| nf_mismatch, at 1 GHz, 30 mismatch samples | at most 4.5 dB | 3.09 dB | tt, worst sample |
+| nf_1g_typical (stretch) | at most 3.0 dB | 3.03 dB, missed | tt |
+| cancellation_mismatch, residual of M1's drain noise | no limit | -18.3 dB | tt, 3 sigma about the mean of 30 samples |
+| gain, pad to output, 0.3 to 1.5 GHz | at least 13 dB | 14.10 dB | ff_hot |
+| s11, 0.3 to 1.5 GHz | at most -8 dB | -11.48 dB | ff_cold |
+| s11_stretch | at most -10 dB | -11.48 dB | ff_cold |
+| iip3, tones at 1.0 and 1.1 GHz, -45 dBm | at least -12 dBm | -0.45 dBm | ff_cold |
+| k, 10 MHz to 10 GHz | at least 1 | 1.19 | ss_hot, at 10 GHz |
+| mu, 10 MHz to 10 GHz | at least 1 | 1.042 | ss_hot |
+| supply_current | at most 18 mA | 13.3 mA | tt |
+| function_typical, transient gain at 1 GHz from power-down | at least 13 dB | 15.6 dB | tt |
+| function | at least 13 dB | 14.2 dB | ff_hot |
+| startup, settling after pd falls | at most 2000 ns | 881 ns | ss_cold |
+| power_down_current (own row) | at most 10 uA | 4.8 uA | ff_hot |
 | model_gain | at most 0.5 dB | not measured | the model is not written yet |
 
-Stretch rows are printed and gate nothing. The rows that the specification binds on the
-extracted core (nf, nf_mismatch, gain, s11, k and mu) are met here on the schematic
-only, and stay listed in signoff/pending until the core is drawn and extracted.
+Stretch rows are printed and gate nothing. The two-tone bench's floor lies 11.5 dB
+(ss_hot) or more under the weaker IM3 line, and its IM3 slopes between -45 and
+-35 dBm run from 2.95 to 3.03. The noise bench reads the follower's current I3 from
+1.78 (ss_cold) to 2.12 mA (ff_cold). The thinnest margin is mu, 1.042 at ss_hot near
+10 GHz.
+
+After pd falls, rfout rises above its operating level while the bias filters charge.
+The startup bench prints that peak (no limit applies): 1.73 V at tt, and from 1.58 V
+(ff_hot) to 1.83 V (ff_cold) over the corners, on the extracted core. The mixer input
+sees it for some hundreds of ns before rfout settles near 0.75 V.
+
+## Layout
+
+![krenca_core layout](doc/plots/krenca_core_layout.png)
+
+The core is 108.0 x 50.5 um (5456 um2). `layout/krenca_core.tcl` draws it in Magic
+with the kit's device generators and straight wires (the picture is drawn from its
+GDS by `make layout-plot`, layout/plot_layout.py). M1 and M2 interleave in one row of
+shared-diffusion fingers, mirrored about M3's p-well island in deep n-well, so the
+centroids of M1, M2 and M3 coincide. MP1 and MP2 interleave in a second
+common-centroid row above, in an n-well with a tap ring. RF, RB and CC (two MIM
+halves of 22.63 um) sit on the left. The channel between the rows carries vx, g3,
+rfout, vdd_follower and vdd. Every port is labelled on metal3 (vx on metal2) in the
+top cell.
+
+`signoff run signoff/krenca_core.toml` ends in SIGNOFF PASS: zero errors in the
+kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and the core's
+own row core_gain_1g (gain at 1 GHz on Magic's extraction with the bias schematic) at
+tt, ss_hot and ff_cold. Its planted fault missing_vx_via (no via between MP1's drain
+stub and the vx bus) is caught by lvs.
+
+The strap resistances that the layout script budgets, and that the extraction adds
+in series, are 0.052 ohm for the common source of M1 and M2, 0.29 ohm for M2's drain,
+0.20 ohm for the PMOS sources and 0.23 ohm for MP2's drain. The gate resistance of a
+drawn 5 um finger is 206.5 ohm at tt (one licon at each head), so 8.6 ohm for M1,
+2.95 ohm for M2 and 14.8 ohm for M3.
 
 ## Commands
 
-`make` netlists the four schematics into build/ with xschem and prints the typical
-characterisation, one line for each bench. `make test` builds everything from source,
-runs the measurement tests, runs `signoff run` whole on each configuration in
-signoff/, prints its wall time and then signoff/pending.
+`make` netlists the four schematics into build/ with xschem, draws and extracts the
+core, and prints the typical characterisation, one line for each bench. `make test`
+builds everything from source, runs the unit tests, runs `signoff run` whole on each
+configuration in signoff/, prints each one's wall time and then signoff/pending.
 
 | Target | What it does |
 | --- | --- |
-| `make` | netlists and runs every bench at tt |
-| `make test` | netlists, unit tests, whole signoff run, pending list (CI) |
+| `make` | netlists, extracts and runs every bench at tt |
+| `make test` | netlists, extracts, unit tests, whole signoff runs, pending list (CI) |
+| `make layout` | draws the core into build/layout/ (GDS and strap budget) |
+| `make extract` | redraws, extracts with signoff and builds the project's extraction in build/extracted_own/ |
+| `make layout-plot` | the layout picture of this page |
+| `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
 | `make noise-contributions` | largest noise contributions at 0.3 and 1.5 GHz (record) |
 | `make crossings` | ac, tran and startup at the crossings of the supply, temperature and passive ranges (record) |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
-ngspice, xschem and the SKY130 kit under PDK_ROOT; `bash .ci/run` installs make and
-pytest where they are missing. The last line of a signoff run is its verdict, and
+ngspice, xschem, Magic and the SKY130 kit under PDK_ROOT (netgen and KLayout run
+inside signoff's checks); `bash .ci/run` installs make and pytest where they are
+missing. The last line of a signoff run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
 signoff/pending, the list of rows not met yet and of parts not built yet.
 
@@ -94,10 +136,11 @@ signoff/pending, the list of rows not met yet and of parts not built yet.
 | Path | Contents |
 | --- | --- |
 | xschem/ | the four leaf cells, one block a file |
-| spice/ | krenca_core and krenca_lna, with wire loads and gate resistances |
-| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup |
-| krenca/ | measurements run as the benches' post scripts: noise figure, IIP3, K and mu, settling |
+| spice/ | krenca_core (the three core leaves) and krenca_lna (core, bias and the wire loads between them) |
+| layout/ | the core's Magic script and the layout picture's script |
+| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, and core_ac for the core's own row |
+| krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling) and the extraction generator |
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | configuration, the locked limits and the pending list |
-| records/ | records run once outside CI (unit noise, noise contributions, crossings) |
-| doc/ | design review table and design failures with their records |
+| signoff/ | krenca.toml (every locked row), krenca_core.toml (the drawn core's DRC, LVS and own row), the locked limits and the pending list |
+| records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone) |
+| doc/ | design review table, design failures with their records, the layout picture |
