@@ -419,7 +419,8 @@ The bias diode's noise (R4) is filtered below 0.1 %.
 Crossings record
 ----------------
 
-``make crossings`` (records/krenca_crossings.toml), schematic, ac, tran and startup
+``make crossings`` (records/krenca_crossings.toml), run again on the sizing kept
+(F12), on the extracted core with the bias network's schematic: ac, tran and startup
 at the crossings of the specification's ranges. Every row held:
 
 .. list-table::
@@ -430,47 +431,48 @@ at the crossings of the specification's ranges. Every row held:
      - s11_max_db
      - tran gain_1g_db
      - idd_ma
-     - i3_ma
      - rfout_v
      - settle_ns
      - idd_pd_ua
+     - rfout_peak_v
    * - ss, 1.7 V, -40 C, res and cap low
-     - 15.53
+     - 15.68
      - -11.70
-     - 15.59
-     - 12.25
-     - 1.77
-     - 0.796
-     - 637
+     - 15.84
+     - 12.50
+     - 0.795
+     - 649
      - 0.0003
-   * - ff, 1.7 V, 85 C, res and cap low
-     - 13.99
-     - -12.56
-     - 14.03
-     - 13.15
-     - 1.96
+     - 1.65
+   * - ff, 1.7 V, 85 C, res and cap low (now the locked corner ff_hot)
+     - 14.10
+     - -12.26
+     - 14.25
+     - 13.41
      - 0.694
-     - 596
+     - 614
      - 4.79
+     - 1.58
    * - ss, 1.8 V, 27 C, res and cap low
-     - 15.17
-     - -12.25
-     - 15.24
-     - 12.77
-     - 1.89
-     - 0.788
-     - 648
+     - 15.31
+     - -12.19
+     - 15.49
+     - 13.00
+     - 0.787
+     - 660
      - 0.0018
+     - 1.74
    * - ff, 1.8 V, 27 C, res and cap high
-     - 15.30
-     - -12.30
-     - 15.35
-     - 13.38
-     - 2.01
-     - 0.710
-     - 796
+     - 15.33
+     - -12.27
+     - 15.52
+     - 13.67
+     - 0.711
+     - 822
      - 0.24
+     - 1.70
 
-Fast and hot at the low supply is the tightest crossing: the gain keeps 1.0 dB of
-margin there, and the power-down leakage of the wide low-threshold devices reaches
-4.8 uA against the 10 uA of the power_down_current row.
+Fast and hot at the low supply stays the tightest case: 1.1 dB of gain margin, and
+4.8 uA of power-down leakage from the wide low-threshold devices against the 10 uA of
+the power_down_current row. The tran bench no longer reads I3 (krenca_lna has no
+ammeter); the noise bench prints it at every corner.

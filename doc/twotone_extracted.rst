@@ -14,7 +14,7 @@ Levels
 
 Every line is given in dBm into the 2 kohm mixer load. IIP3 is computed from each level
 alone, as the lower of the two sidebands' intercepts. The gain fall is that of the more
-compressed fundamental below its gain at -45 dBm.
+compressed fundamental below its gain at -45 dBm, so a negative fall is a rise in gain.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ compressed fundamental below its gain at -45 dBm.
      - -121.99
      - -122.45
      - 0.39
-     - -0.00
+     - 0.00
    * - -35
      - -36.21
      - -36.29
