@@ -1204,17 +1204,24 @@ for {set tab [expr {$nmos_x + 1.0}]} {$tab < $right - 2.0} {set tab [expr {$tab 
 pin vin metal3 [expr {$passives_width - 0.5}] [expr {$nmos_y + [lindex $nmos_pin(vin) 1]}] \
     [expr {$nmos_x + 1.0}] [expr {$nmos_y + [lindex $nmos_pin(vin) 3]}]
 
+# a passive pin to an nmos top pin: metal3 out of the pin and along the gap to a
+# metal2 bus in the channel, which drops onto the nmos pin
+proc channel {pin x1 x2 y1 y2 target} {
+    global passives_width nmos_top
+    lassign $pin - pin_y1 - pin_y2
+    rect metal3 [expr {$passives_width - 0.5}] $pin_y1 $x2 $pin_y2
+    rect metal3 $x1 [expr {min($pin_y1, $y1)}] $x2 [expr {max($pin_y2, $y2)}]
+    via2 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 [lindex $target 1] $y2
+    rect metal2 [lindex $target 0] [expr {$nmos_top - 0.5}] [lindex $target 1] $y2
+}
+
 # vx: resistor head and cap bottom plate up the gap, along the channel to both drains
 set riser_x1 [expr {$passives_width + $gap_vx}]
 set riser_x2 [expr {$riser_x1 + 1.5}]
 set vx_y1 [expr {$nmos_top + 0.5}]
 set vx_y2 [expr {$vx_y1 + 1.0}]
-lassign $passives_pin(vx) - vx_pin_y1 - vx_pin_y2
-rect metal3 [expr {$passives_width - 0.5}] $vx_pin_y1 $riser_x2 $vx_pin_y2
-rect metal3 $riser_x1 $vx_pin_y1 $riser_x2 $vx_y2
-via2 $riser_x1 $vx_y1 $riser_x2 $vx_y2
-rect metal2 $riser_x1 $vx_y1 [lindex $nmos_vx 1] $vx_y2
-rect metal2 [lindex $nmos_vx 0] [expr {$nmos_top - 0.5}] [lindex $nmos_vx 1] $vx_y2
+channel $passives_pin(vx) $riser_x1 $riser_x2 $vx_y1 $vx_y2 $nmos_vx
 rect metal3 [lindex $pmos_vx 0] $vx_y1 [lindex $pmos_vx 1] [expr {$pmos_y + 0.5}]
 via2 [lindex $pmos_vx 0] $vx_y1 [lindex $pmos_vx 1] $vx_y2
 pin vx metal2 $riser_x1 $vx_y1 [expr {$riser_x1 + 1.5}] $vx_y2
@@ -1224,12 +1231,7 @@ set g3_x1 [expr {$riser_x2 + 0.8}]
 set g3_x2 [expr {$g3_x1 + 1.5}]
 set g3_y1 [expr {$vx_y2 + 0.6}]
 set g3_y2 [expr {$g3_y1 + 1.0}]
-lassign $passives_pin(g3) - g3_pin_y1 - g3_pin_y2
-rect metal3 [expr {$passives_width - 0.5}] $g3_pin_y1 $g3_x2 $g3_pin_y2
-rect metal3 $g3_x1 $g3_y1 $g3_x2 $g3_pin_y2
-via2 $g3_x1 $g3_y1 $g3_x2 $g3_y2
-rect metal2 $g3_x1 $g3_y1 [lindex $nmos_g3 1] $g3_y2
-rect metal2 [lindex $nmos_g3 0] [expr {$nmos_top - 0.5}] [lindex $nmos_g3 1] $g3_y2
+channel $passives_pin(g3) $g3_x1 $g3_x2 $g3_y1 $g3_y2 $nmos_g3
 
 # rfout: m2's drain strap straight up to the mp2 drain pad
 pin rfout metal3 [lindex $nmos_rfout 0] [expr {$nmos_top - 0.5}] [lindex $nmos_rfout 1] [expr {$pmos_y + 0.5}]
