@@ -6,14 +6,13 @@ each MOS line's gate resistance, the resistance budgets of the high-current stra
 the layout script, and the part of the follower's well junction that Magic leaves out.
 """
 
-import math
 import re
 import sys
 
 from krenca.data import MeasurementError
 
-# poly gate, as the kit's rescap parameters name it: rp1 (ohm/sq) and rcp1 (ohm a
-# licon on poly); written as expressions so that the resistors follow the corner
+# devices that get a gate resistor, from the kit's rescap parameters rp1 (poly, ohm/sq)
+# and rcp1 (ohm a licon on poly), through a scale that follows the corner
 GATE_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 
 # straps that the layout script budgets: devices by model and gate net, the net that
@@ -43,6 +42,11 @@ PERIMETER_FACTOR = 3.743e-10 / 3.824e-4 * (1 + JUNCTION_BIAS / 0.5348) ** -0.233
 # 120 aF/um2 of area at every corner and bias, with no perimeter term
 MAGIC_OVERLAP = 120e-18
 TYPICAL_CJ = 3.824e-4
+TYPICAL_RP1 = 48.2
+TYPICAL_RCP1 = 145.28
+
+# the drawing's geometry in the budget file, beside the strap figures
+GEOMETRY = ("finger_width_um", "gate_contacts_per_head", "island_area_um2", "island_perimeter_um")
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -69,7 +73,7 @@ def read_budget(path):
         if len(fields) != 2:
             raise MeasurementError(f"budget line not NAME VALUE: {line!r}")
         budget[fields[0]] = number(fields[1])
-    for key in ("finger_width_um", "gate_contacts_per_head", "island_area_um2", "island_perimeter_um"):
+    for key in GEOMETRY:
         if key not in budget:
             raise MeasurementError(f"budget file has no {key}")
     return budget
@@ -124,23 +128,21 @@ class Device:
         return " ".join([self.name, *self.nets, self.model, *self.parameters])
 
 
+def finger_gate_resistance(length, budget):
+    """One finger's gate at typical: rp1 W/(12 L) for poly contacted at both ends, and the
+    licons of both heads in parallel (ohm)."""
+    squares = budget["finger_width_um"] / (12 * length)
+    return TYPICAL_RP1 * squares + TYPICAL_RCP1 / (2 * budget["gate_contacts_per_head"])
+
+
 def gate_resistance_expression(device, budget):
-    """Parallel gate resistance of the line's fingers: rp1 W/(12 L) for poly contacted at
-    both ends, and rcp1 over the contacts of both heads, divided by the finger count.
-    The value is the typical figure and its scale follows the corner's rp1 and rcp1."""
-    finger_width = budget["finger_width_um"]
-    contacts = budget["gate_contacts_per_head"]
-    poly_squares = finger_width / (12 * device.length)
-    typical = gate_resistance(device, budget)
-    fingers = device.fingers(finger_width)
-    return f"{typical:.6g} scale='(rp1*{poly_squares:.6g}+rcp1/{2 * contacts:g})/{fingers:g}/{typical:.6g}'", fingers
-
-
-def gate_resistance(device, budget, rp1=48.2, rcp1=145.28):
-    """The same figure at the kit's typical sheet and contact resistance (ohm)."""
-    fingers = device.fingers(budget["finger_width_um"])
-    finger = rp1 * budget["finger_width_um"] / (12 * device.length) + rcp1 / (2 * budget["gate_contacts_per_head"])
-    return finger / fingers
+    """The line's fingers in parallel at typical, with a scale that follows the corner's
+    rp1 and rcp1."""
+    typical = finger_gate_resistance(device.length, budget)
+    squares = budget["finger_width_um"] / (12 * device.length)
+    heads = 2 * budget["gate_contacts_per_head"]
+    value = typical / device.fingers(budget["finger_width_um"])
+    return f"{value:.6g} scale='(rp1*{squares:.6g}+rcp1/{heads:g})/{typical:.6g}'"
 
 
 def junction_expression(budget):
@@ -220,12 +222,12 @@ def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
         added.append(f"rstrap_{key} {node} {net} {budget[key]:.6g}")
     if "rf_contacts" in budget:
         others = feedback_heads(others, budget["rf_contacts"], added)
-    unknown = set(budget) - set(STRAPS) - {"finger_width_um", "gate_contacts_per_head", "island_area_um2", "island_perimeter_um", "rf_contacts"}
+    unknown = set(budget) - set(STRAPS) - set(GEOMETRY) - {"rf_contacts"}
     if unknown:
         raise MeasurementError(f"budget names no known strap: {sorted(unknown)}")
 
     for index, device in enumerate(devices):
-        value, _ = gate_resistance_expression(device, budget)
+        value = gate_resistance_expression(device, budget)
         gate = device.nets[1]
         inner = f"{gate}_gate{index}"
         device.nets[1] = inner
