@@ -3,8 +3,8 @@ krenca twotone: third-order intercept from tones at 1.0 and 1.1 GHz
 
 * the post script prints the record's floor as a margin: the largest line at odd
 * multiples of 50 MHz from 0.85 to 1.25 GHz, where no product falls, under the weaker
-* im3 line at -45 dBm. with a 5 ps step that margin fell to 1 dB at ss_cold; a 2.5 ps
-* step gives 15.8 dB or more at every corner, and moved iip3 by under 0.03 dB
+* im3 line at -45 dBm. with a 5 ps step that margin fell to 1 dB at ss_cold on the
+* schematic; a 2.5 ps step gave 15.8 dB or more there, and moved iip3 by under 0.03 dB
 .option reltol=1e-7 abstol=1e-16 vntol=1e-10 method=gear maxord=2
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 krenca noise contributions at 0.3 and 1.5 GHz
-.include spice/krenca_core.spice
 .include spice/krenca_lna.spice
 
 vdd vdd 0 {vdd}
