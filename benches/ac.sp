@@ -19,6 +19,7 @@ cmixer rfout 0 150f
 rmixer rfout 0 2k noisy=0
 
 .control
+set wr_singlescale
 op
 echo "rfout_v = $&v(rfout)"
 ac lin 25 0.3g 1.5g
@@ -27,5 +28,6 @@ let s11 = db(2 * v(port) - 1)
 meas ac gain_min_db min gain
 meas ac s11_max_db max s11
 meas ac gain_1g_db find gain at=1g
+wrdata ac.dat gain s11
 .endc
 .end
