@@ -285,6 +285,24 @@ piece's outline.
 *Fix:* the selection is cleared and the box emptied before each label is found, and a
 pin whose span stays empty stops the script.
 
+F18. A count slip in the follower's mirror was caught by no row
+---------------------------------------------------------------
+
+*Seen:* the first candidate for the second circuit fault wrote MPR1's bus as [15:0]
+(the 16 of its 16:3 ratio taken as the count). With the patch, ``signoff sim
+signoff/krenca.toml`` on a patched copy read I3 at 1.01 mA (tt) and 0.91 mA (ff_hot),
+yet the gain rose to 16.06 dB at tt and the noise figure reached only 4.37 dB at
+ff_hot, so every row still held.
+
+*Cause:* a smaller I3 raises the follower's output resistance, which lifts the gain
+into the mixer load by more than the lost cancellation takes from it, and the
+cancellation residue alone costs under 1 dB of noise figure at every corner run.
+
+*Fix:* the slip was placed in the vbp mirror instead. MN1's bus written [7:0] (the
+reference MN0's count) halves the load currents of M1 and M2. The gain row catches it
+(12.52 dB at ff_hot on the same copy, ac bench), and the noise figure reaches 4.51 dB
+at ss_hot.
+
 Records
 =======
 
