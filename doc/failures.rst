@@ -295,8 +295,9 @@ yet the gain rose to 16.06 dB at tt and the noise figure reached only 4.37 dB at
 ff_hot, so every row still held.
 
 *Cause:* a smaller I3 raises the follower's output resistance, which lifts the gain
-into the mixer load by more than the lost cancellation takes from it, and the
-cancellation residue alone costs under 1 dB of noise figure at every corner run.
+into the mixer load by more than the lost cancellation takes from it. The weaker
+cancellation cost 0.36 dB of noise figure at tt and 0.56 dB at ff_hot, the two corners
+run with the noise bench.
 
 *Fix:* the slip was placed in the vbp mirror instead. MN1's bus written [7:0] (the
 reference MN0's count) halves the load currents of M1 and M2. The gain row catches it
