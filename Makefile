@@ -5,7 +5,8 @@ NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout extract layout-plot characterise test unit signoff clean noise-contributions crossings twotone-extracted
+.PHONY: all netlist layout extract layout-plot characterise test unit model-check signoff clean noise-contributions \
+  crossings twotone-extracted model-records datasheet
 
 all: netlist extract characterise
 
@@ -42,7 +43,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_core.gds doc/plots/krenca_core_layout.png
 
 characterise: netlist extract
-	@for bench in ac noise twotone stability tran startup; do \
+	@for bench in ac noise twotone stability tran startup model; do \
 	  signoff sim signoff/krenca.toml $$bench --corner $(CORNER) --samples 0 > build/$$bench.$(CORNER).log 2>&1 \
 	    || { cat build/$$bench.$(CORNER).log; exit 1; }; \
 	  head -n 1 build/$$bench.$(CORNER).log; \
@@ -50,6 +51,25 @@ characterise: netlist extract
 
 unit: extract
 	python3 -m pytest -q tests
+
+# the model's own bench, then two parameter files that must stop it
+MODEL_CHECK = iverilog -g2012 -Pkrenca_check.PARAMS=\"$(CURDIR)/$(1)\" \
+  -Pkrenca_check.WHITE_PARAMS=\"$(CURDIR)/tests/cases/model_white.params\" \
+  -o build/model/$(2).vvp model/krenca_check.sv model/krenca.sv
+
+model-check:
+	@mkdir -p build/model
+	$(call MODEL_CHECK,tests/cases/model_known.params,check)
+	vvp -n build/model/check.vvp > build/model/check.log; status=$$?; cat build/model/check.log; \
+	  test $$status -eq 0 && grep -q '^MODEL CHECK PASS' build/model/check.log
+	@for case in absent missing; do \
+	  $(call MODEL_CHECK,tests/cases/model_$$case.params,$$case) || exit 1; \
+	  if vvp -n build/model/$$case.vvp > build/model/$$case.log; then \
+	    echo "model check: tests/cases/model_$$case.params did not stop the model" >&2; exit 1; \
+	  fi; \
+	  grep -q 'FATAL' build/model/$$case.log || { cat build/model/$$case.log; exit 1; }; \
+	  echo "model check: tests/cases/model_$$case.params stops the model: $$(grep -o 'krenca: .*' build/model/$$case.log)"; \
+	done
 
 signoff: netlist extract
 	@status=0; for config in $(CONFIGS); do \
@@ -59,7 +79,7 @@ signoff: netlist extract
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: netlist extract unit signoff
+test: netlist extract unit model-check signoff
 
 clean:
 	rm -rf build

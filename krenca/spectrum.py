@@ -3,8 +3,9 @@ import numpy as np
 from krenca.data import MeasurementError
 
 
-def tone_amplitudes(time, signal, frequencies, window, drift_order=2):
-    """Peak amplitude of each frequency over a coherent window of a uniformly sampled record.
+def tone_phasors(time, signal, frequencies, window, drift_order=2):
+    """Complex amplitude P of each frequency, signal = Re(P exp(j 2 pi f t)), over a coherent
+    window of a uniformly sampled record.
 
     The tones are fitted together with a polynomial, because the board's dc block and
     the bias filters still drift slowly after the tones start, and a drift leaks into
@@ -32,4 +33,9 @@ def tone_amplitudes(time, signal, frequencies, window, drift_order=2):
         columns += [np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t)]
     coefficients = np.linalg.lstsq(np.column_stack(columns), signal[inside], rcond=None)[0]
     pairs = coefficients[drift_order + 1:].reshape(-1, 2)
-    return np.hypot(pairs[:, 0], pairs[:, 1])
+    return pairs[:, 0] - 1j * pairs[:, 1]
+
+
+def tone_amplitudes(time, signal, frequencies, window, drift_order=2):
+    """Peak amplitude of each frequency over a coherent window (see tone_phasors)."""
+    return np.abs(tone_phasors(time, signal, frequencies, window, drift_order))
