@@ -115,3 +115,34 @@ twotone-extracted:
 	python3 -m krenca.sweep page doc/twotone_extracted.rst $(TWOTONE_RUN) --failure "$$failure" $${log:+--log $$log}; \
 	echo "wrote doc/twotone_extracted.rst"; \
 	test -z "$$failure"
+
+# the model's two-tone record beside the extracted one; the page is written whatever fails
+MODEL_RUN := build/model_records/spec/model/tt
+
+model-records:
+	@mkdir -p build doc
+	@failure=; log=; \
+	$(MAKE) extract || failure="make extract exited with status $$?, so the model bench was not run"; \
+	if [ -z "$$failure" ] && [ ! -d $(TWOTONE_RUN) ]; then \
+	  $(MAKE) twotone-extracted || failure="make twotone-extracted exited with status $$?"; \
+	fi; \
+	if [ -z "$$failure" ]; then \
+	  log=build/model_records.tt.log; \
+	  signoff sim signoff/krenca.toml model --corner tt --out build/model_records > $$log 2>&1 \
+	    || failure="signoff sim exited with status $$?"; \
+	  cat $$log; \
+	fi; \
+	python3 -m krenca.model_record doc/twotone_model.rst $(MODEL_RUN) $(TWOTONE_RUN) \
+	  --work build/model_records/levels --levels-csv build/model_records/levels/levels.csv \
+	  --failure "$$failure" $${log:+--log $$log}; status=$$?; \
+	echo "wrote doc/twotone_model.rst"; \
+	test -z "$$failure" && test $$status -eq 0
+
+# the datasheet's plots and row table, from the last whole run and both two-tone records
+RUNS := build/signoff/krenca/spec
+
+datasheet:
+	python3 -m krenca.datasheet plots $(RUNS) doc/plots --twotone $(TWOTONE_RUN) \
+	  --model-levels build/model_records/levels/levels.csv
+	python3 -m krenca.datasheet table $(RUNS) doc/datasheet_rows.rst
+
