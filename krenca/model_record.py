@@ -9,7 +9,7 @@ import numpy as np
 
 from krenca.data import MeasurementError
 from krenca.model import PARAMETERS, read_parameters, run_tool, source_amplitude, write_parameters
-from krenca.sweep import (COMPRESSION_DB, compression, compression_point, heading, im3_slopes, load_dbm, log_tail,
+from krenca.sweep import (COMPRESSION_DB, compression, compression_point, failure_lines, heading, im3_slopes, load_dbm,
                           paragraph, sweep, table)
 from krenca.twotone import intercept_dbm
 
@@ -204,14 +204,6 @@ def result_lines(levels, parameters, extracted):
                    "(doc/twotone_extracted.rst, make twotone-extracted). " + summary),
         *table(["Level per tone (dBm)", "1.0 GHz (dB)", "IM3 at 0.9 GHz (dB)", "IIP3 (dB)"], difference_rows),
     ]
-
-
-def failure_lines(failure, log):
-    lines = [*heading("Failure", "-"), *paragraph(f"The run failed: {failure}. No figures are given.")]
-    tail = log_tail(log)
-    if tail:
-        lines += [f"The last lines of {log}:", "", "::", "", *(f"   {line}" for line in tail), ""]
-    return lines
 
 
 def page(output, model_folder, extracted_folder, work, levels_csv, failure=None, log=None):
