@@ -91,8 +91,11 @@ of the built amplifier and of the drawing plan brought L1 to L8.
        gain by 0.5 dB.
      - degrades model_gain
      - Every block bench of the model takes its bias from the whole circuit's
-       operating point at the same corner.
-     - open: the model is not written yet (signoff/pending)
+       operating point at the same corner. The core bench's rfout then equals the
+       whole circuit's within 0.04 mV. An ideal source on vbp still removes the
+       signal that vbp carries at 1 GHz, which is worth 0.14 to 0.17 dB of gain.
+     - model bench (model_gain row) at every corner: 0.052 (ss_hot) to 0.130 dB
+       (ff_cold) in the whole run
    * - R11
      - The second piece of work does not fit in three hours.
      - schedule
@@ -201,8 +204,10 @@ of the built amplifier and of the drawing plan brought L1 to L8.
      - Once drawn, a fault patched into a core schematic moves no row, and an old
        extraction could be simulated.
      - blocks the faults
-     - The circuit fault sits in krenca_bias. The layout fault is a missing via in
+     - Both circuit faults sit in krenca_bias. The layout fault is a missing via in
        the drawn core, caught by lvs. ``make extract`` redraws and re-extracts on
        every call.
-     - faults in signoff/krenca.toml (pd_switch_polarity) and
-       signoff/krenca_core.toml (missing_vx_via)
+     - faults in signoff/krenca.toml (pd_switch_polarity, caught by
+       power_down_current; mn1_count_slip, caught by gain, which moves the model's
+       gain_db from 15.93 to 14.32 dB at tt) and signoff/krenca_core.toml
+       (missing_vx_via), all caught in the whole run

@@ -40,7 +40,9 @@ high every current branch is off.
 
 ## Results
 
-Figures from `signoff run signoff/krenca.toml` (runs in build/signoff/krenca/). The
+Figures from `signoff run signoff/krenca.toml` (`make signoff`, runs in
+build/signoff/krenca/), which ends in SIGNOFF PASS. The datasheet, doc/datasheet.rst,
+gives least, typical and worst figures of every row with its plots. The
 core (krenca_match, krenca_aux and krenca_follower) is simulated as the project's own
 extraction of its drawn layout: Magic's capacitance, with each finger's gate
 resistance, the strap resistance budgets and the follower's well junction added by
@@ -67,9 +69,10 @@ named.
 | function | at least 13 dB | 14.2 dB | ff_hot |
 | startup, settling after pd falls | at most 2000 ns | 881 ns | ss_cold |
 | power_down_current (own row) | at most 10 uA | 4.8 uA | ff_hot |
-| model_gain | at most 0.5 dB | not measured | the model is not written yet |
+| model_gain, model against transistors at 1 GHz | at most 0.5 dB | 0.130 dB | ff_cold (tt 0.093) |
 
-Stretch rows are printed and gate nothing. The two-tone bench's floor lies 11.5 dB
+Stretch rows are printed and gate nothing. model_gain compares the model in Icarus
+Verilog with the transistors of the same run. The two-tone bench's floor lies 11.5 dB
 (ss_hot) or more under the weaker IM3 line, and its IM3 slopes between -45 and
 -35 dBm run from 2.95 to 3.03. The noise bench reads the follower's current I3 from
 1.78 (ss_cold) to 2.12 mA (ff_cold). The thinnest margin is mu, 1.042 at ss_hot near
@@ -79,6 +82,43 @@ After pd falls, rfout rises above its operating level while the bias filters cha
 The startup bench prints that peak (no limit applies): 1.73 V at tt, and from 1.58 V
 (ff_hot) to 1.83 V (ff_cold) over the corners, on the extracted core. The mixer input
 sees it for some hundreds of ns before rfout settles near 0.75 V.
+
+## Model
+
+`model/krenca.sv` is a real-number SystemVerilog model for chip simulation in Icarus
+Verilog (-g2012): input-referred white noise from a seeded generator, an inverting gain
+with a cubic term, and one pole, with power-down. The model bench
+(`python3 -m krenca.model`, a command bench of signoff/krenca.toml over krenca_core and
+krenca_bias) takes its parameters at each corner from block benches of the extracted
+core, biased at the whole circuit's operating point: the gain plateau and its -3 dB
+pole from a small-signal sweep, the noise density at 1 GHz from .noise, and the cubic
+term with its sign from a two-tone transient at -35 dBm. It writes them as
+krenca.params in its run folder, runs the model with a 1 GHz tone, and prints
+gain_error_db against the whole circuit's gain at 1 GHz. At tt the parameters are
+15.93 dB, 4.44 GHz, 0.405 nV/sqrt(Hz) and c3 = +15.2 1/V^2, and the model's gain error
+is 0.093 dB. The block bench's ideal bias source on vbp accounts for 0.14 to 0.17 dB of
+that error, because vbp carries some signal at 1 GHz in the whole circuit.
+
+`make model-check` runs the model's own bench, model/krenca_check.sv, against
+parameters of known answer (tests/cases/model_known.params): the gain of a tone, the
+-3 dB point, the IM3 of the cubic term, the noise density and power-down, each within
+a stated tolerance, and two parameter files (one absent, one lacking pole_hz) that must
+stop it. The model bench's decks run with signoff's ngspice start-up file
+(ngbehavior=hsa). Run by hand without it, they read another bias.
+
+## Faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy. Each
+patch's first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by | Model figure that moves |
+| --- | --- | --- | --- |
+| pd_switch_polarity | the ibias power-down switch driven from the inverter output | power_down_current | none (the amplifier is off) |
+| mn1_count_slip | MN1's bus written [7:0], the reference MN0's count, so the vbp diode gets half its current | gain (12.52 dB at ff_hot) | gain_db falls from 15.93 to 14.32 dB at tt, and the noise density rises from 0.405 to 0.513 nV/sqrt(Hz) |
+| missing_vx_via (krenca_core.toml) | no via between MP1's drain stub and the vx bus | lvs | none (the layout is refused) |
+
+The mirror-count figures come from `signoff sim signoff/krenca.toml ac` and `model` at tt
+and ff_hot on a patched copy (extracted core, bias schematic).
 
 ## Layout
 
@@ -116,20 +156,25 @@ configuration in signoff/, prints each one's wall time and then signoff/pending.
 | Target | What it does |
 | --- | --- |
 | `make` | netlists, extracts and runs every bench at tt |
-| `make test` | netlists, extracts, unit tests, whole signoff runs, pending list (CI) |
+| `make test` | netlists, extracts, unit tests, the model's bench, whole signoff runs, pending list (CI) |
 | `make layout` | draws the core into build/layout/ (GDS and strap budget) |
 | `make extract` | redraws, extracts with signoff and builds the project's extraction in build/extracted_own/ |
 | `make layout-plot` | the layout picture of this page |
+| `make model-check` | the model's self-checking bench in Icarus (part of `make test`) |
 | `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
+| `make model-records` | two-tone and single-tone sweep of the model at tt, -45 to 0 dBm, beside the extracted record (doc/twotone_model.rst) |
+| `make datasheet` | the datasheet's plots and row table from the last whole run and both records |
 | `make noise-contributions` | largest noise contributions at 0.3 and 1.5 GHz (record) |
 | `make crossings` | ac, tran and startup at the crossings of the supply, temperature and passive ranges (record) |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
-ngspice, xschem, Magic and the SKY130 kit under PDK_ROOT (netgen and KLayout run
-inside signoff's checks); `bash .ci/run` installs make and pytest where they are
-missing. The last line of a signoff run is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed stands in
-signoff/pending, the list of rows not met yet and of parts not built yet.
+ngspice, xschem, Magic, Icarus Verilog and the SKY130 kit under PDK_ROOT (netgen and
+KLayout run inside signoff's checks); `bash .ci/run` installs make, pytest and
+matplotlib where they are missing. The last line of a signoff run is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed stands in
+signoff/pending, the list of rows not met yet and of parts not built yet. Both
+configurations now end in SIGNOFF PASS. The list holds one entry of the project's own,
+the missed stretch goal nf_1g_typical, which gates nothing.
 
 ## Files
 
@@ -138,9 +183,10 @@ signoff/pending, the list of rows not met yet and of parts not built yet.
 | xschem/ | the four leaf cells, one block a file |
 | spice/ | krenca_core (the three core leaves) and krenca_lna (core, bias and the wire loads between them) |
 | layout/ | the core's Magic script and the layout picture's script |
-| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, and core_ac for the core's own row |
-| krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling) and the extraction generator |
+| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, core_ac for the core's own row, and model/ (the model bench's block decks) |
+| model/ | the real-number model, its self-checking bench, and the tone and level benches that the model bench and record run |
+| krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling), the model bench, the extraction generator, the records' pages and the datasheet's plots |
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | krenca.toml (every locked row), krenca_core.toml (the drawn core's DRC, LVS and own row), the locked limits and the pending list |
 | records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone) |
-| doc/ | design review table, design failures with their records, the layout picture |
+| doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone records |
