@@ -304,6 +304,33 @@ reference MN0's count) halves the load currents of M1 and M2. The gain row catch
 (12.52 dB at ff_hot on the same copy, ac bench), and the noise figure reaches 4.51 dB
 at ss_hot.
 
+F19. Icarus 13 refused the model's parameter file name from a bench
+------------------------------------------------------------------
+
+*Seen:* with ``parameter string PARAMS`` in the model, a bench passing its own string
+parameter down (``krenca #(.PARAMS(PARAMS))``) stopped at elaboration with "Unable to
+bind variable PARAMS". A runtime error of the first model bench's stand-in was printed
+by vvp with exit status 0.
+
+*Cause:* Icarus Verilog 13 can't override a string-typed parameter with another
+parameter (its issue 1442), and vvp's status does not carry every runtime error.
+
+*Fix:* the model's PARAMS is left untyped, while the benches keep theirs typed and get
+the path with ``-P``. The model bench reads vvp's output as well as its status, and an
+error or fatal line fails the run.
+
+F20. The model's block decks read another bias outside signoff
+--------------------------------------------------------------
+
+*Seen:* the model bench's decks, run by hand with plain ngspice, gave vbsf 1.4545 V in
+place of 1.477 V and a pole near 6.5 GHz in place of 4.4 GHz at tt.
+
+*Cause:* signoff runs every simulation with its own ngspice start-up file
+(``ngbehavior=hsa``), which changes how the kit's model cards are read.
+
+*Fix:* none in the decks. The figures are those of the run under signoff, and the
+README says that the decks need signoff's start-up file.
+
 Records
 =======
 
