@@ -325,8 +325,9 @@ F20. The model's block decks read another bias outside signoff
 *Seen:* the model bench's decks, run by hand with plain ngspice, gave vbsf 1.4545 V in
 place of 1.477 V and a pole near 6.5 GHz in place of 4.4 GHz at tt.
 
-*Cause:* signoff runs every simulation with its own ngspice start-up file
-(``ngbehavior=hsa``), which changes how the kit's model cards are read.
+*Cause:* signoff runs every simulation with its own ngspice start-up file, which sets
+``ngbehavior=hsa`` among other settings. The decks run by hand lacked it. Which of its
+settings moves the bias was not traced.
 
 *Fix:* none in the decks. The figures are those of the run under signoff, and the
 README says that the decks need signoff's start-up file.
