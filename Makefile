@@ -53,7 +53,7 @@ unit: extract
 	python3 -m pytest -q tests
 
 # the model's own bench, then two parameter files that must stop it
-MODEL_CHECK = iverilog -g2012 -Pkrenca_check.PARAMS=\"$(CURDIR)/$(1)\" \
+MODEL_CHECK = iverilog -g2012 -I model -Pkrenca_check.PARAMS=\"$(CURDIR)/$(1)\" \
   -Pkrenca_check.WHITE_PARAMS=\"$(CURDIR)/tests/cases/model_white.params\" \
   -o build/model/$(2).vvp model/krenca_check.sv model/krenca.sv
 

@@ -205,9 +205,23 @@ def read_parameters(path):
 
 # model in icarus
 
-def model_commands(parameters, image, sources=MODEL_SOURCES):
-    define = f'-Pkrenca_tone.PARAMS="{os.path.abspath(parameters)}"'
-    return ["iverilog", "-g2012", "-o", image, define, *sources], ["vvp", "-n", image]
+def model_commands(top, image, sources, **strings):
+    """Compile and run commands of an Icarus bench of the model, each string parameter a path given with -P."""
+    defines = [f'-P{top}.{name}="{os.path.abspath(path)}"' for name, path in strings.items()]
+    compile_command = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", image, *defines, *sources]
+    return compile_command, ["vvp", "-n", image]
+
+
+def run_model(top, image, folder, sources, **strings):
+    """Compile and run an Icarus bench of the model in folder, and return what it printed."""
+    compile_command, run_command = model_commands(top, os.path.join(folder, image), sources, **strings)
+    run_tool(compile_command, os.path.join(folder, "iverilog.log"), ROOT)
+    log = os.path.join(folder, "vvp.log")
+    output = run_tool(run_command, log, ROOT)
+    failure = VVP_FAILURE.search(output)
+    if failure:
+        raise MeasurementError(f"{log}: {failure[0].strip()}")
+    return output
 
 
 def printed_value(output, name):
@@ -225,13 +239,7 @@ def printed_value(output, name):
 
 def model_gain(parameters, folder, sources=MODEL_SOURCES):
     """The model's gain at 1 GHz, from the tone bench in Icarus reading the parameter file."""
-    compile_command, run_command = model_commands(parameters, os.path.join(folder, "tone.vvp"), sources)
-    run_tool(compile_command, os.path.join(folder, "iverilog.log"), ROOT)
-    log = os.path.join(folder, "vvp.log")
-    output = run_tool(run_command, log, ROOT)
-    failure = VVP_FAILURE.search(output)
-    if failure:
-        raise MeasurementError(f"{log}: {failure[0].strip()}")
+    output = run_model("krenca_tone", "tone.vvp", folder, sources, PARAMS=parameters)
     return printed_value(output, "model_gain_1g_db")
 
 

@@ -8,9 +8,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from krenca.data import MeasurementError
-from krenca.model import PARAMETERS, read_parameters, run_tool, source_amplitude, write_parameters
+from krenca.model import PARAMETERS, read_parameters, run_model, source_amplitude, write_parameters
 from krenca.sweep import (COMPRESSION_DB, compression, compression_point, failure_lines, heading, im3_slopes, load_dbm,
-                          paragraph, sweep, table)
+                          paragraph, sweep, table, write_page)
 from krenca.twotone import intercept_dbm
 
 LEVELS_DBM = tuple(np.arange(-45.0, 0.1, 2.5))
@@ -99,12 +99,7 @@ def run_levels(parameters, folder, ratio, levels_dbm=LEVELS_DBM):
     levels_file = os.path.join(folder, "amplitudes.txt")
     with open(levels_file, "w") as handle:
         handle.write("\n".join(f"{amplitude:.9g}" for amplitude in amplitudes) + "\n")
-    image = os.path.join(folder, "levels.vvp")
-    run_tool(["iverilog", "-g2012", "-o", image,
-              f'-Pkrenca_levels.PARAMS="{os.path.abspath(parameters)}"',
-              f'-Pkrenca_levels.LEVELS="{os.path.abspath(levels_file)}"', *MODEL_SOURCES],
-             os.path.join(folder, "iverilog.log"))
-    output = run_tool(["vvp", "-n", image], os.path.join(folder, "vvp.log"))
+    output = run_model("krenca_levels", "levels.vvp", folder, MODEL_SOURCES, PARAMS=parameters, LEVELS=levels_file)
     pairs = parse_levels(output, [float(f"{amplitude:.9g}") for amplitude in amplitudes])
     return [Level(level, *pair) for level, pair in zip(levels_dbm, pairs)]
 
@@ -229,23 +224,17 @@ def page(output, model_folder, extracted_folder, work, levels_csv, failure=None,
         body = failure_lines(failure, log)
 
     described = ", ".join(f"{name} {parameters[name]:.4g}" for name in PARAMETERS if name in parameters)
-    lines = [
-        f".. made by make model-records (python3 -m krenca.model_record) from {model_folder} and {extracted_folder}",
-        "",
-        *heading("Two-tone sweep of the model", "="),
-        *paragraph("The figures come from the model (model/krenca.sv in Icarus Verilog), with the parameters "
-                   f"that the model bench took from the extracted core's block benches at {conditions} "
-                   f"(signoff sim signoff/krenca.toml model --corner tt, in {model_folder})"
-                   + (f": {described}." if described else ".")
-                   + " The noise is set to zero for this record, because over a 100 ns window the model's "
-                   "noise lies above its IM3 line at the lowest levels. Two tones at 1.0 and 1.1 GHz of equal "
-                   f"available power drive the pad, from {LEVELS_DBM[0]:.0f} to {LEVELS_DBM[-1]:.0f} dBm per tone "
-                   "in 2.5 dB steps. The available power reaches the pad through the input match that the "
-                   "model bench measured at 1 GHz. Every line is fitted over 100 ns after 20 ns of settling."),
-        *body,
-    ]
-    with open(output, "w") as handle:
-        handle.write("\n".join(lines).rstrip() + "\n")
+    write_page(output, f"make model-records (python3 -m krenca.model_record) from {model_folder} and {extracted_folder}",
+               "Two-tone sweep of the model",
+               "The figures come from the model (model/krenca.sv in Icarus Verilog), with the parameters "
+               f"that the model bench took from the extracted core's block benches at {conditions} "
+               f"(signoff sim signoff/krenca.toml model --corner tt, in {model_folder})"
+               + (f": {described}." if described else ".")
+               + " The noise is set to zero for this record, because over a 100 ns window the model's "
+               "noise lies above its IM3 line at the lowest levels. Two tones at 1.0 and 1.1 GHz of equal "
+               f"available power drive the pad, from {LEVELS_DBM[0]:.0f} to {LEVELS_DBM[-1]:.0f} dBm per tone "
+               "in 2.5 dB steps. The available power reaches the pad through the input match that the "
+               "model bench measured at 1 GHz. Every line is fitted over 100 ns after 20 ns of settling.", body)
     return not failure
 
 

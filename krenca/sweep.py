@@ -201,6 +201,13 @@ def failure_lines(failure, log):
     return lines
 
 
+def write_page(output, maker, title, introduction, body):
+    """A record's page: the comment naming what made it, its title, introduction and body."""
+    lines = [f".. made by {maker}", "", *heading(title, "="), *paragraph(introduction), *body]
+    with open(output, "w") as handle:
+        handle.write("\n".join(lines).rstrip() + "\n")
+
+
 def page(output, folder, failure=None, log=None):
     """Write the reference page of one run, its tables when it ran and its failure when it did not."""
     body, conditions = [], "tt"
@@ -213,19 +220,13 @@ def page(output, folder, failure=None, log=None):
     if failure:
         body = failure_lines(failure, log)
 
-    lines = [
-        f".. made by make twotone-extracted (python3 -m krenca.sweep page) from {folder}",
-        "",
-        *heading("Two-tone sweep of the extracted core", "="),
-        *paragraph("The figures come from the extracted core, as the project's own extraction "
-                   "(build/extracted_own/krenca_core.spice from make extract), with the bias network's "
-                   f"schematic, at {conditions}. Two tones at 1.0 and 1.1 GHz of equal available power "
-                   "drive the pad from the 50 ohm source at six levels from -45 to -20 dBm per tone "
-                   "(records/twotone_sweep.sp). Every line is fitted over 5 to 25 ns of the transient."),
-        *body,
-    ]
-    with open(output, "w") as handle:
-        handle.write("\n".join(lines).rstrip() + "\n")
+    write_page(output, f"make twotone-extracted (python3 -m krenca.sweep page) from {folder}",
+               "Two-tone sweep of the extracted core",
+               "The figures come from the extracted core, as the project's own extraction "
+               "(build/extracted_own/krenca_core.spice from make extract), with the bias network's "
+               f"schematic, at {conditions}. Two tones at 1.0 and 1.1 GHz of equal available power "
+               "drive the pad from the 50 ohm source at six levels from -45 to -20 dBm per tone "
+               "(records/twotone_sweep.sp). Every line is fitted over 5 to 25 ns of the transient.", body)
 
 
 def page_command(arguments):

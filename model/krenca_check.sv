@@ -5,9 +5,6 @@ module krenca_check #(
   parameter string WHITE_PARAMS = ""
 ) ();
 
-  localparam real STEP = 1e-12;
-  localparam longint STEP_FS = longint'(STEP * 1e15);
-  localparam real PI = 3.14159265358979323846;
   localparam integer SETTLE = 5000;
   localparam integer WINDOW = 200000;
   localparam integer NOISE_SAMPLES = 1000000;
@@ -21,27 +18,10 @@ module krenca_check #(
   real rfin = 0.0, rfout, white_out;
   logic pd = 1'b1, white_pd = 1'b1;
 
+  `include "krenca_bench.svh"
+
   krenca #(.PARAMS(PARAMS), .STEP(STEP)) dut (.rfin(rfin), .rfout(rfout), .pd(pd));
   krenca #(.PARAMS(WHITE_PARAMS), .STEP(STEP)) white (.rfin(rfin), .rfout(white_out), .pd(white_pd));
-
-  // amplitudes of rfout at fa and fb, with tones at f1 and f2 on rfin
-  task automatic tones(input real amplitude1, f1, amplitude2, f2, fa, fb,
-                       output real amplitude_a, amplitude_b);
-    real t, ia = 0.0, qa = 0.0, ib = 0.0, qb = 0.0;
-    for (integer k = 0; k < SETTLE + WINDOW; k++) begin
-      t = k * STEP;
-      rfin <= amplitude1 * $cos(2.0 * PI * f1 * t) + amplitude2 * $cos(2.0 * PI * f2 * t);
-      if (k >= SETTLE) begin
-        ia += rfout * $cos(2.0 * PI * fa * t);
-        qa += rfout * $sin(2.0 * PI * fa * t);
-        ib += rfout * $cos(2.0 * PI * fb * t);
-        qb += rfout * $sin(2.0 * PI * fb * t);
-      end
-      #(STEP_FS);
-    end
-    amplitude_a = 2.0 / WINDOW * $sqrt(ia * ia + qa * qa);
-    amplitude_b = 2.0 / WINDOW * $sqrt(ib * ib + qb * qb);
-  endtask
 
   task check(input string name, input real measured, expected, tolerance);
     $display("%-14s measured %11.6f expected %11.6f tolerance %.3f",
@@ -56,18 +36,18 @@ module krenca_check #(
 
     // gain well below the pole
     pd <= 1'b0;
-    tones(0.03, 100e6, 0.0, 0.0, 100e6, 100e6, low, unused);
+    tones(SETTLE, WINDOW, 0.03, 100e6, 0.0, 0.0, 100e6, 100e6, low, unused);
     check("gain_100m_db", 20.0 * $log10(low / 0.03),
           GAIN_DB + 20.0 * $log10(1.0 + 0.75 * CUBIC * 0.03 ** 2)
           - 10.0 * $log10(1.0 + (100e6 / POLE_HZ) ** 2), 0.005);
 
     // -3 dB point
-    tones(0.03, POLE_HZ, 0.0, 0.0, POLE_HZ, POLE_HZ, corner, unused);
+    tones(SETTLE, WINDOW, 0.03, POLE_HZ, 0.0, 0.0, POLE_HZ, POLE_HZ, corner, unused);
     check("gain_pole_db", 20.0 * $log10(corner / 0.03),
           GAIN_DB + 20.0 * $log10(1.0 + 0.75 * CUBIC * 0.03 ** 2) - 10.0 * $log10(2.0), 0.005);
 
     // im3 at 90 MHz against the 100 MHz fundamental, with compression and the pole
-    tones(0.1, 100e6, 0.1, 110e6, 100e6, 90e6, fundamental, im3);
+    tones(SETTLE, WINDOW, 0.1, 100e6, 0.1, 110e6, 100e6, 90e6, fundamental, im3);
     check("im3_db", 20.0 * $log10(im3 / fundamental),
           20.0 * $log10(0.75 * -CUBIC * 0.1 ** 2 / (1.0 + 2.25 * CUBIC * 0.1 ** 2))
           + 10.0 * $log10((1.0 + (100e6 / POLE_HZ) ** 2) / (1.0 + (90e6 / POLE_HZ) ** 2)), 0.03);

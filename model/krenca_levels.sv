@@ -5,45 +5,22 @@ module krenca_levels #(
   parameter string LEVELS = ""
 ) ();
 
-  localparam real STEP = 1e-12;
-  localparam longint STEP_FS = longint'(STEP * 1e15);
-  localparam real PI = 3.14159265358979323846;
   localparam integer WINDOW = 100000;
 
   real rfin = 0.0, rfout;
   logic pd = 1'b1;
   integer settle;
 
+  `include "krenca_bench.svh"
+
   krenca #(.PARAMS(PARAMS), .STEP(STEP)) dut (.rfin(rfin), .rfout(rfout), .pd(pd));
 
-  // amplitudes of rfout at 1.0 and 0.9 GHz, with tones at 1.0 and 1.1 GHz on rfin
+  // two tones after one step of power-down, which clears the pole state
   task automatic record(input real amplitude1, amplitude2, output real fundamental, im3);
-    real t, phase, f_cos, f_sin, i_cos, i_sin;
-
-    // clear the pole state for one step
     pd <= 1'b1;
     #(STEP_FS);
     pd <= 1'b0;
-
-    f_cos = 0.0;
-    f_sin = 0.0;
-    i_cos = 0.0;
-    i_sin = 0.0;
-    for (integer k = 0; k < settle + WINDOW; k++) begin
-      t = k * STEP;
-      rfin <= amplitude1 * $cos(2.0 * PI * 1.0e9 * t) + amplitude2 * $cos(2.0 * PI * 1.1e9 * t);
-      if (k >= settle) begin
-        phase = 2.0 * PI * 1.0e9 * t;
-        f_cos += rfout * $cos(phase);
-        f_sin += rfout * $sin(phase);
-        phase = 2.0 * PI * 0.9e9 * t;
-        i_cos += rfout * $cos(phase);
-        i_sin += rfout * $sin(phase);
-      end
-      #(STEP_FS);
-    end
-    fundamental = 2.0 / WINDOW * $sqrt(f_cos ** 2 + f_sin ** 2);
-    im3 = 2.0 / WINDOW * $sqrt(i_cos ** 2 + i_sin ** 2);
+    tones(settle, WINDOW, amplitude1, 1.0e9, amplitude2, 1.1e9, 1.0e9, 0.9e9, fundamental, im3);
   endtask
 
   initial begin
@@ -70,11 +47,8 @@ module krenca_levels #(
     if (levels.size() == 0)
       $fatal(1, "krenca_levels: %s holds no amplitude", LEVELS);
 
-    // settle for 20 ns or 30 pole time constants, whichever is longer
     #(STEP_FS);
-    settle = $rtoi(30.0 / (2.0 * PI * dut.pole_hz * STEP));
-    if (settle < 20000)
-      settle = 20000;
+    settle = settle_steps(dut.pole_hz);
 
     foreach (levels[i]) begin
       record(levels[i], levels[i], fundamental, im3);

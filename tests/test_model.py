@@ -164,8 +164,9 @@ def test_failing_simulator_is_refused(tmp_path):
 
 def test_model_commands(tmp_path):
     parameters = tmp_path / "krenca.params"
-    compile_command, run_command = model.model_commands(str(parameters), "/run/tone.vvp")
-    assert compile_command == ["iverilog", "-g2012", "-o", "/run/tone.vvp",
+    compile_command, run_command = model.model_commands("krenca_tone", "/run/tone.vvp", model.MODEL_SOURCES,
+                                                        PARAMS=str(parameters))
+    assert compile_command == ["iverilog", "-g2012", "-I", os.path.join(model.ROOT, "model"), "-o", "/run/tone.vvp",
                                f'-Pkrenca_tone.PARAMS="{parameters}"', "model/krenca.sv", "model/krenca_tone.sv"]
     assert run_command == ["vvp", "-n", "/run/tone.vvp"]
 
