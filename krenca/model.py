@@ -196,10 +196,15 @@ def write_parameters(path, values, comments):
 def read_parameters(path):
     values = {}
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, 1):
             fields = line.split("#", 1)[0].split()
-            if fields:
-                values[fields[0]] = float(fields[1])
+            if not fields:
+                continue
+            try:
+                name, value = fields
+                values[name] = float(value)
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a name and a number: {line.strip()}") from None
     return values
 
 

@@ -118,6 +118,14 @@ def test_parameter_file_format(tmp_path):
     assert model.read_parameters(path) == pytest.approx(values)
 
 
+@pytest.mark.parametrize("line", ["gain_db\n", "gain_db fifteen\n", "gain_db 15 16\n"])
+def test_garbled_parameter_line_fails(tmp_path, line):
+    path = tmp_path / "krenca.params"
+    path.write_text("# written by hand\n" + line)
+    with pytest.raises(MeasurementError, match=":2:"):
+        model.read_parameters(path)
+
+
 def test_deck_carries_includes_and_bias():
     text = model.deck("core_ac.sp", ["/h.spice", "/c.spice"], {"vbp_op": 0.58043378457, "vbsf_op": 1.477})
     lines = text.splitlines()
