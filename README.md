@@ -94,9 +94,9 @@ core, biased at the whole circuit's operating point: the gain plateau and its -3
 pole from a small-signal sweep, the noise density at 1 GHz from .noise, and the cubic
 term with its sign from a two-tone transient at -35 dBm. It writes them as
 krenca.params in its run folder, runs the model with a 1 GHz tone, and prints
-gain_error_db against the whole circuit's gain at 1 GHz. At tt the parameters are
-15.93 dB, 4.44 GHz, 0.405 nV/sqrt(Hz) and c3 = +15.2 1/V^2, and the model's gain error
-is 0.093 dB. The block bench's ideal bias source on vbp accounts for 0.14 to 0.17 dB of
+gain_error_db against the whole circuit's gain at 1 GHz. In the whole run above
+(extracted core, bias schematic) the parameters at tt are 15.93 dB, 4.44 GHz,
+0.405 nV/sqrt(Hz) and c3 = +15.2 1/V^2, and the model's gain error is 0.093 dB. The block bench's ideal bias source on vbp accounts for 0.14 to 0.17 dB of
 that error, because vbp carries some signal at 1 GHz in the whole circuit.
 
 `make model-check` runs the model's own bench, model/krenca_check.sv, against
