@@ -145,4 +145,3 @@ datasheet:
 	python3 -m krenca.datasheet plots $(RUNS) doc/plots --twotone $(TWOTONE_RUN) \
 	  --model-levels build/model_records/levels/levels.csv
 	python3 -m krenca.datasheet table $(RUNS) doc/datasheet_rows.rst
-
