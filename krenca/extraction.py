@@ -45,8 +45,11 @@ TYPICAL_CJ = 3.824e-4
 TYPICAL_RP1 = 48.2
 TYPICAL_RCP1 = 145.28
 
-# the drawing's geometry in the budget file, beside the strap figures
-GEOMETRY = ("finger_width_um", "gate_contacts_per_head", "island_area_um2", "island_perimeter_um")
+# the drawing's geometry in the budget file, beside the strap figures, and the layout
+# script's own current check, which it reads and adds nothing for
+GEOMETRY = ("finger_width_um", "nmos_gate_contacts_per_head", "pmos_gate_contacts_per_head",
+            "island_area_um2", "island_perimeter_um")
+REPORTS = ("current_ratio_worst",)
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -128,19 +131,25 @@ class Device:
         return " ".join([self.name, *self.nets, self.model, *self.parameters])
 
 
-def finger_gate_resistance(length, budget):
+def contacts_per_head(model, budget):
+    """Licons on each gate head of a finger, as the layout script drew them for the model."""
+    return budget["nmos_gate_contacts_per_head" if model == NFET else "pmos_gate_contacts_per_head"]
+
+
+def finger_gate_resistance(length, contacts, budget):
     """One finger's gate at typical: rp1 W/(12 L) for poly contacted at both ends, and the
     licons of both heads in parallel (ohm)."""
     squares = budget["finger_width_um"] / (12 * length)
-    return TYPICAL_RP1 * squares + TYPICAL_RCP1 / (2 * budget["gate_contacts_per_head"])
+    return TYPICAL_RP1 * squares + TYPICAL_RCP1 / (2 * contacts)
 
 
 def gate_resistance_expression(device, budget):
     """The line's fingers in parallel at typical, with a scale that follows the corner's
     rp1 and rcp1."""
-    typical = finger_gate_resistance(device.length, budget)
+    contacts = contacts_per_head(device.model, budget)
+    typical = finger_gate_resistance(device.length, contacts, budget)
     squares = budget["finger_width_um"] / (12 * device.length)
-    heads = 2 * budget["gate_contacts_per_head"]
+    heads = 2 * contacts
     value = typical / device.fingers(budget["finger_width_um"])
     return f"{value:.6g} scale='(rp1*{squares:.6g}+rcp1/{heads:g})/{typical:.6g}'"
 
@@ -222,7 +231,7 @@ def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
         added.append(f"rstrap_{key} {node} {net} {budget[key]:.6g}")
     if "rf_contacts" in budget:
         others = feedback_heads(others, budget["rf_contacts"], added)
-    unknown = set(budget) - set(STRAPS) - set(GEOMETRY) - {"rf_contacts"}
+    unknown = set(budget) - set(STRAPS) - set(GEOMETRY) - set(REPORTS) - {"rf_contacts"}
     if unknown:
         raise MeasurementError(f"budget names no known strap: {sorted(unknown)}")
 

@@ -23,15 +23,11 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     set sheet_m1 0.125
     set sheet_m2 0.125
     set sheet_m3 0.047
+    set sheet_m4 0.047
     set cut_mcon 9.3
     set cut_via1 4.5
     set cut_via2 3.41
-    # average current limits at Tj 90 C (mA/um, mA/cut), sky130_fd_sc_hd__nom.tlef in libs.ref
-    set limit_m2 2.8
-    set limit_m3 6.8
-    set limit_mcon 0.36
-    set limit_via1 0.29
-    set limit_via2 0.48
+    global limit
 
     # vertical plan, the fingers span y0 to y1
     set y0 4.65
@@ -99,6 +95,15 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
         list [list m1 [expr {$x - $half}] $low [expr {$x + $half}] $high] \
             [list via1 [expr {$x - $half}] [expr {$low + 0.1}] [expr {$x + $half}] [expr {$high - 0.1}]]
     }}
+    # a second licon on every gate head, 0.17 beyond the generator's own, with its mcon
+    # 0.19 beyond the generator's mcon; it halves the contact part of a finger's gate
+    # resistance, about 36 of 206 ohm
+    set head_poly 0.78
+    set head_li 0.72
+    set second_contacts {{x edge sign} {
+        list [list pc [expr {$x - 0.085}] [expr {$edge + $sign * 0.53}] [expr {$x + 0.085}] [expr {$edge + $sign * 0.70}]] \
+            [list mcon [expr {$x - 0.085}] [expr {$edge + $sign * 0.55}] [expr {$x + 0.085}] [expr {$edge + $sign * 0.72}]]
+    }}
     set cuts {{length size space} {
         expr {max(1, int(floor(($length - $size) / ($size + $space) + 1e-9)) + 1)}
     }}
@@ -160,7 +165,7 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     # the 5:1 ratio need the gap to the island widened for it.
     set vx_left [expr {[lindex $drains end] + $stripe + 0.14}]
     set vx_pin [list $vx_left [expr {$vx_left + 1.5}]]              ;# 1.1 um of m2 would carry 3.1 mA
-    set rfout_need [expr {max(1.5, ($total_M2 - $total_M3) / $limit_m3)}]
+    set rfout_need [expr {max(1.5, ($total_M2 - $total_M3) / $limit(m3))}]
     set g3_from_ring [expr {2 * $tap_to_well + $well_outside + $well_inside + $ring_gap - 0.4}]
     set widen [expr {max(0.0, $rfout_need + 0.6 - ($ring_right + $g3_from_ring - [lindex $vx_pin 1]))}]
     set widen [expr {ceil($widen * 200) / 200.0}]
@@ -249,9 +254,12 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     set finger_last [expr {$last - $pitch / 2}]
     foreach {edge sign stacks} [list $y1 1 $sources $y0 -1 $drains] {
         lappend shapes [list poly [expr {$finger_first - 0.165}] [expr {$edge + $sign * 0.11}] \
-            [expr {$finger_last + 0.165}] [expr {$edge + $sign * 0.44}]]
+            [expr {$finger_last + 0.165}] [expr {$edge + $sign * $head_poly}]]
         lappend shapes [list li [expr {$finger_first - 0.165}] [expr {$edge + $sign * 0.19}] \
-            [expr {$finger_last + 0.165}] [expr {$edge + $sign * 0.36}]]
+            [expr {$finger_last + 0.165}] [expr {$edge + $sign * $head_li}]]
+        for {set index 0} {$index < $fingers} {incr index} {
+            lappend shapes {*}[apply $second_contacts [expr {$finger_first + $index * $pitch}] $edge $sign]
+        }
         set bar_left [expr {min($finger_first - 0.145, [lindex $stacks 0] - 0.18)}]
         set bar_right [expr {max($finger_last + 0.145, [lindex $stacks end] + 0.18)}]
         lappend shapes [list m1 $bar_left [expr {$edge + $sign * 0.16}] $bar_right [expr {$edge + $sign * 0.75}]]
@@ -308,9 +316,14 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     set tie_right [expr {$width - $tie_left}]
     foreach {edge sign} [list $y1 1 $y0 -1] {
         apply $rect poly [expr {$island_first + $pitch / 2 - 0.165}] [expr {$edge + $sign * 0.11}] \
-            [expr {$island_last - $pitch / 2 + 0.165}] [expr {$edge + $sign * 0.44}]
+            [expr {$island_last - $pitch / 2 + 0.165}] [expr {$edge + $sign * $head_poly}]
         apply $rect li [expr {$island_first + $pitch / 2 - 0.165}] [expr {$edge + $sign * 0.19}] \
-            [expr {$island_last - $pitch / 2 + 0.165}] [expr {$edge + $sign * 0.36}]
+            [expr {$island_last - $pitch / 2 + 0.165}] [expr {$edge + $sign * $head_li}]
+        for {set index 0} {$index < 2 * $m3_units} {incr index} {
+            foreach shape [apply $second_contacts [expr {$island_first + ($index + 0.5) * $pitch}] $edge $sign] {
+                apply $rect {*}$shape
+            }
+        }
         apply $rect m1 [expr {$island_first + $pitch / 2 - 0.145}] [expr {$edge + $sign * 0.16}] \
             [expr {$island_last - $pitch / 2 + 0.145}] [expr {$edge + $sign * 0.95}]
         # the bar reaches the ties above the dummies' gate contacts
@@ -356,6 +369,17 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     apply $rect m3 0 [lindex $vin_low 0] $vin_right [lindex $vin_low 1]
     # the upper bus also crosses the island, in parallel with the lower one
     apply $rect m3 [lindex $tie_inner 0] [lindex $vin_high 0] [expr {$width - [lindex $tie_inner 0]}] [lindex $vin_high 1]
+
+    # metal4 on both vin buses; the lower one also covers the vss strap, where it adds only
+    # input capacitance to ground
+    set vin_m4_low [list 0 [lindex $vin_low 1]]
+    set vin_m4_high $vin_high
+    set vin_high_left [lindex $tie_outer 0]
+    apply $rect m4 0 [lindex $vin_m4_low 0] $vin_right [lindex $vin_m4_low 1]
+    apply $rect via3 0.1 [expr {[lindex $vin_low 0] + 0.1}] [expr {$vin_right - 0.1}] [expr {[lindex $vin_low 1] - 0.1}]
+    apply $rect m4 $vin_high_left [lindex $vin_m4_high 0] [expr {$width - $vin_high_left}] [lindex $vin_m4_high 1]
+    apply $rect via3 [expr {$vin_high_left + 0.1}] [expr {[lindex $vin_high 0] + 0.1}] \
+        [expr {$width - $vin_high_left - 0.1}] [expr {[lindex $vin_high 1] - 0.1}]
 
     # vx and rfout straps
     set m1_drains {}
@@ -466,7 +490,11 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
         set x [expr {$finger_first + $index * $pitch}]
         dict lappend groups vin_bus [list $x 1.0 0.0] [list [expr {$width - $x}] 1.0 0.0]
     }
-    set vin_width [expr {[lindex $vin_low 1] - [lindex $vin_low 0] + [lindex $vin_high 1] - [lindex $vin_high 0]}]
+    # width of metal3 that conducts as both buses on both metals
+    set vin_width 0.0
+    foreach span [list $vin_low $vin_high $vin_m4_low $vin_m4_high] sheet [list $sheet_m3 $sheet_m3 $sheet_m4 $sheet_m4] {
+        set vin_width [expr {$vin_width + ([lindex $span 1] - [lindex $span 0]) * $sheet_m3 / $sheet}]
+    }
 
     set budget {{stripes pin sheet strap_width} {
         set total 0.0
@@ -508,30 +536,45 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
         error "common source [format %.4f [dict get $budgets common_source]] ohm, over its 0.1 ohm budget"
     }
 
-    # current density, straps taken as if all their current came from one side
-    set rfout_pin_width [expr {[lindex $rfout_pin 1] - [lindex $rfout_pin 0]}]
-    set checks [list \
-        "stripe m2" [expr {$peak / (2 * $stripe)}] $limit_m2 \
-        "stripe mcon" [expr {$peak / $mcons}] $limit_mcon \
-        "stripe via1" [expr {$peak / $vias1}] $limit_via1 \
-        "stripe via2" [expr {$peak / $vias2_vx}] $limit_via2 \
-        "vx strap" [expr {$total_M1 / $vx_width}] $limit_m3 \
-        "vx riser" [expr {$total_M1 / ([lindex $vx_pin 1] - [lindex $vx_pin 0])}] $limit_m2 \
-        "rfout strap" [expr {$total_M2 / $rfout_width}] $limit_m3 \
-        "rfout pin" [expr {($total_M2 - $total_M3) / $rfout_pin_width}] $limit_m3 \
-        "vss strap" [expr {($total_M1 + $total_M2) / ($strap_top * $limit_m2 + $strap_m3_top * $limit_m3)}] 1.0]
-    foreach {what load limit} $checks {
-        if {$load > $limit} {
-            error "$what at [format %.3f $load], over its limit of $limit"
-        }
+    # current density at ff_cold, straps taken as if all their current came from one side;
+    # a stripe carries the half units on both sides of its contact, an island drain a whole one
+    global ff_cold
+    foreach name {M1 M2 M3} {
+        set hot($name) [expr {$ff_cold($name) / [set [string tolower $name]_units]}]
     }
+    set stripe_peak $hot(M3)
+    for {set index 0} {$index <= $fingers} {incr index} {
+        set current 0.0
+        foreach neighbour [list [expr {$index - 1}] $index] {
+            if {$neighbour >= 0 && $neighbour < $fingers} {
+                set current [expr {$current + $hot([lindex $owners $neighbour]) / 2}]
+            }
+        }
+        set stripe_peak [expr {max($stripe_peak, $current)}]
+    }
+    # the vss strap's metal2 and metal3 share its current as their conductances
+    set vss_m2 [expr {$strap_top / $sheet_m2}]
+    set vss_m3 [expr {$strap_m3_top / $sheet_m3}]
+    set vss_current [expr {$ff_cold(M1) + $ff_cold(M2)}]
+    carry "nmos stripe" $stripe_peak m2 [expr {2 * $stripe}]
+    carry "nmos stripe" $stripe_peak mcon $mcons
+    carry "nmos stripe" $stripe_peak via1 $vias1
+    carry "nmos stripe" $stripe_peak via2 [expr {min($vias2_vx, $vias2_rfout)}]
+    carry "nmos vx strap" $ff_cold(M1) m3 $vx_width
+    carry "nmos vx riser" $ff_cold(M1) m2 [expr {[lindex $vx_pin 1] - [lindex $vx_pin 0]}]
+    carry "nmos vx riser" $ff_cold(M1) via2 [via2_cuts [expr {[lindex $vx_pin 1] - [lindex $vx_pin 0]}] $vx_width]
+    carry "nmos rfout strap" $ff_cold(M2) m3 $rfout_width
+    carry "nmos rfout pin" [expr {$ff_cold(M2) - $ff_cold(M3)}] m3 [expr {[lindex $rfout_pin 1] - [lindex $rfout_pin 0]}]
+    carry "nmos vss strap" [expr {$vss_current * $vss_m2 / ($vss_m2 + $vss_m3)}] m2 $strap_top
+    carry "nmos vss strap" [expr {$vss_current * $vss_m3 / ($vss_m2 + $vss_m3)}] m3 $strap_m3_top
+    carry "nmos follower drain pin" $ff_cold(M3) m2 [expr {[lindex $follower_pin 1] - [lindex $follower_pin 0]}]
 
     # the p-well island is the deep n-well less the n-well ring over it
     set island_width [expr {$deep_right - $deep_left - 2 * $well_inside}]
     set island_height [expr {$deep_high - $deep_low - 2 * $well_inside}]
     set channel [open $straps_file w]
     puts $channel "finger_width_um [format %g $finger_width]"
-    puts $channel "gate_contacts_per_head 1"
+    puts $channel "nmos_gate_contacts_per_head 2"
     puts $channel "island_area_um2 [format %.2f [expr {$island_width * $island_height}]]"
     puts $channel "island_perimeter_um [format %.2f [expr {2 * ($island_width + $island_height)}]]"
     foreach name {common_source m2_drain m1_drain m3_source m3_drain vin_bus} {
@@ -710,16 +753,6 @@ proc draw_pmos_array {mp1_units mp2_units straps_file} {
         if {$type eq "d"} continue
         foreach c [list $left_contact($i) $right_contact($i)] {
             set current($c) [expr {$current($c) + $unit_current($type)}]
-        }
-    }
-    for {set c 0} {$c < [llength $contacts]} {incr c} {
-        if {[lindex $contacts $c 1] eq "s"} {
-            set limit [expr {$source_width * $density(m3) / 1000.0}]
-        } else {
-            set limit [expr {$drain_width * $density(m2) / 1000.0}]
-        }
-        if {$current($c) > $limit} {
-            error "krenca_core_pmos: contact $c carries $current($c) mA, above $limit mA"
         }
     }
     set total(a) [expr {$unit_current(a) * $mp1_units}]
@@ -925,6 +958,38 @@ proc draw_pmos_array {mp1_units mp2_units straps_file} {
         * [apply $cuts [expr {$vx_bus_width - 200}] 40 200 200]}]
     set budget(mp1_drain) [expr {$drop / $total(a) + $cut_ohms(via2) / $landing(a) + 1.0 / $conductance(a)}]
 
+    # current density at ff_cold, each contact's and bus's typical current scaled by its device
+    global ff_cold
+    set scale(a) [expr {$ff_cold(MP1) / $total(a)}]
+    set scale(b) [expr {$ff_cold(MP2) / $total(b)}]
+    foreach role {s a b} {
+        set peak($role) 0.0
+    }
+    for {set c 0} {$c < [llength $contacts]} {incr c} {
+        set hot 0.0
+        for {set i 0} {$i < $count} {incr i} {
+            set type [lindex $fingers $i]
+            if {$type ne "d" && $c in [list $left_contact($i) $right_contact($i)]} {
+                set hot [expr {$hot + $unit_current($type) * $scale($type)}]
+            }
+        }
+        set role [lindex $contacts $c 1]
+        set peak($role) [expr {max($peak($role), $hot)}]
+    }
+    set contact_peak [expr {max($peak(s), $peak(a), $peak(b))}]
+    carry "pmos source finger" $peak(s) m3 [expr {$source_width / 1000.0}]
+    carry "pmos source finger" $peak(s) via2 $column(via2)
+    carry "pmos drain column" [expr {max($peak(a), $peak(b))}] m2 [expr {$drain_width / 1000.0}]
+    carry "pmos contact column" $contact_peak mcon $column(mcon)
+    carry "pmos contact column" $contact_peak via1 $column(via1)
+    carry "pmos rfout landing" $peak(b) via2 $landing(b)
+    carry "pmos rfout bus" [expr {$load(b) * $scale(b)}] m3 [expr {$rfout_bus_width / 1000.0}]
+    carry "pmos rfout pin" $ff_cold(MP2) m3 [expr {$rfout_pin_width / 1000.0}]
+    carry "pmos vx bus" [expr {$load(a) * $scale(a)}] m2 [expr {$vx_bus_width / 1000.0}]
+    carry "pmos vx pin" $ff_cold(MP1) m3 [expr {$vx_pin_width / 1000.0}]
+    carry "pmos vx landing" $ff_cold(MP1) via2 $landing(a)
+    carry "pmos vdd strap" [expr {$ff_cold(MP1) + $ff_cold(MP2)}] m3 [expr {$strap_width / 1000.0}]
+
     # ports
     set index 0
     foreach {name x0 y0 x1 y1 use class} [list \
@@ -941,6 +1006,7 @@ proc draw_pmos_array {mp1_units mp2_units straps_file} {
 
     # strap budgets
     set file [open $straps_file w]
+    puts $file "pmos_gate_contacts_per_head 1"
     foreach name {pmos_source mp2_drain mp1_drain} {
         puts $file [format "%s %.4f" $name $budget($name)]
     }
@@ -1096,6 +1162,30 @@ set mp1_units 16
 set mp2_units 39
 set rf_length 2.69
 
+# dc branch currents at ff_cold in mA, the corner of most current (records/branch_currents.sp,
+# rounded up); every strap, via and route that carries dc is checked at them
+array set ff_cold {M1 3.25 M2 9.55 M3 2.1 MP1 3.25 MP2 7.85}
+
+# average current limits at Tj 90 C in mA/um and mA/cut, sky130_fd_sc_hd__nom.tlef in libs.ref
+array set limit {m1 2.8 m2 2.8 m3 6.8 m4 6.8 mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
+
+# one line of the current check: what carries the current, how much, and its width in um
+# (a metal) or its number of cuts (a via)
+set loads {}
+proc carry {what current layer size} {
+    lappend ::loads [list $what $current $layer $size]
+}
+
+# cuts of a via2 area drawn by the via2 procedure over metal x by y: 0.2 cuts at 0.2 spacing
+# inside a 0.04 border
+proc via2_cuts {x y} {
+    set count 1
+    foreach length [list $x $y] {
+        set count [expr {$count * int(floor(($length - 0.2 - 0.08 + 0.2) / 0.4 + 1e-9))}]
+    }
+    return $count
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -1221,7 +1311,7 @@ proc channel {pin x1 x2 y1 y2 target} {
 set riser_x1 [expr {$passives_width + $gap_vx}]
 set riser_x2 [expr {$riser_x1 + 1.5}]
 set vx_y1 [expr {$nmos_top + 0.5}]
-set vx_y2 [expr {$vx_y1 + 1.0}]
+set vx_y2 [expr {$vx_y1 + 1.5}]      ;# all of MP1's current runs along it to M1's drains
 channel $passives_pin(vx) $riser_x1 $riser_x2 $vx_y1 $vx_y2 $nmos_vx
 rect metal3 [lindex $pmos_vx 0] $vx_y1 [lindex $pmos_vx 1] [expr {$pmos_y + 0.5}]
 via2 [lindex $pmos_vx 0] $vx_y1 [lindex $pmos_vx 1] $vx_y2
@@ -1246,6 +1336,18 @@ rect metal2 $follower_x1 [expr {$nmos_top - 0.5}] $follower_x2 $follower_y2
 via2 $follower_x1 $follower_y1 $follower_x2 $follower_y2
 pin vdd_follower metal3 $follower_x1 $follower_y1 $right $follower_y2
 
+# current density of the routes between the pieces
+set vx_route [expr {$vx_y2 - $vx_y1}]
+set pmos_vx_width [expr {[lindex $pmos_vx 1] - [lindex $pmos_vx 0]}]
+carry "vx drop from MP1" $ff_cold(MP1) m3 $pmos_vx_width
+carry "vx drop from MP1" $ff_cold(MP1) via2 [via2_cuts $pmos_vx_width $vx_route]
+carry "vx channel" $ff_cold(MP1) m2 $vx_route
+carry "vx drop to the M1 riser" $ff_cold(MP1) m2 [expr {[lindex $nmos_vx 1] - [lindex $nmos_vx 0]}]
+carry "rfout between the rows" $ff_cold(MP2) m3 [expr {[lindex $nmos_rfout 1] - [lindex $nmos_rfout 0]}]
+carry "vdd_follower drop" $ff_cold(M3) m2 [expr {$follower_x2 - $follower_x1}]
+carry "vdd_follower drop" $ff_cold(M3) via2 [via2_cuts [expr {$follower_x2 - $follower_x1}] [expr {$follower_y2 - $follower_y1}]]
+carry "vdd_follower route" $ff_cold(M3) m3 [expr {$follower_y2 - $follower_y1}]
+
 # vdd: deep n-well ring up the right side to the pmos source strap
 set vdd_y1 [expr {$follower_y2 + 0.64}]
 set vdd_y2 [expr {$vdd_y1 + 1.0}]
@@ -1267,11 +1369,32 @@ pin vbsf metal3 [expr {$passives_width - 2.0}] [lindex $passives_pin(vbsf) 1] \
 save krenca_core
 gds write krenca_core.gds
 
+# the current check: every line, worst first, and the build stops above the limit
+set ratios {}
+foreach load $loads {
+    lassign $load what current layer size
+    lappend ratios [list [expr {$current / ($size * $limit($layer))}] $what $current $layer $size]
+}
+set ratios [lsort -real -decreasing -index 0 $ratios]
+puts "current check at ff_cold against the kit's average limits at Tj 90 C"
+foreach line $ratios {
+    lassign $line ratio what current layer size
+    set unit [expr {[string match via* $layer] || $layer eq "mcon" ? "cuts" : "um"}]
+    puts [format "  %-28s %-5s %6.2f mA on %6.2f %-4s ratio %.3f" $what $layer $current $size $unit $ratio]
+}
+set worst [lindex $ratios 0]
+puts [format "current check: worst ratio %.3f (%s, %s)" {*}[lrange $worst 0 2]]
+
 set budget [open krenca_core.budget w]
 foreach piece {nmos.budget pmos.budget passives.budget} {
     set handle [open $piece]
     puts -nonewline $budget [read $handle]
     close $handle
 }
+puts $budget [format "current_ratio_worst %.3f" [lindex $worst 0]]
 close $budget
+if {[lindex $worst 0] > 1.0} {
+    error [format "current check: %s carries %.2f mA on %s, ratio %.3f over the limit" \
+        [lindex $worst 1] [lindex $worst 2] [lindex $worst 3] [lindex $worst 0]]
+}
 quit -noprompt

@@ -11,9 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(__file__))
 TYPICAL = {"rp1": 48.2, "rcp1": 145.28, "sw_pw_dnw_cj": 3.824e-4}
 
 # hand figures of the gate resistance (design failures, F8): 5 um poly fingers at
-# 48.2 ohm/sq contacted at both ends, 133.9 ohm, and a licon of 145.3 ohm at each
-# head, 72.6 ohm, so 206.5 ohm a finger of L 0.15 as drawn
-FINGER = 48.2 * 5 / (12 * 0.15) + 145.28 / 2
+# 48.2 ohm/sq contacted at both ends, 133.9 ohm, and two licons of 145.3 ohm on each
+# head, 36.3 ohm, so 170.2 ohm a finger of L 0.15 as drawn
+FINGER = 48.2 * 5 / (12 * 0.15) + 145.28 / 4
 
 
 def value(fields, **corner):
@@ -49,7 +49,7 @@ def test_known_devices_give_known_gate_resistors():
         by_device[owner[0]] = (fields[1], value(fields), value(fields, rp1=55.8, rcp1=200.0))
     pmos = 48.2 * 5 / (12 * 0.5) + 145.28 / 2
     pmos_high = 55.8 * 5 / (12 * 0.5) + 200.0 / 2
-    finger_high = 55.8 * 5 / (12 * 0.15) + 200.0 / 2
+    finger_high = 55.8 * 5 / (12 * 0.15) + 200.0 / 4
     expected = {
         "X0": ("vin", FINGER / 2, finger_high / 2),
         "X1": ("vin", FINGER / 70, finger_high / 70),
@@ -117,8 +117,17 @@ def test_short_device_line_fails():
 
 def test_missing_budget_key_fails(tmp_path):
     budget = tmp_path / "budget"
-    budget.write_text("finger_width_um 5\ngate_contacts_per_head 2\nisland_area_um2 62.7\n")
+    budget.write_text("finger_width_um 5\nnmos_gate_contacts_per_head 2\npmos_gate_contacts_per_head 1\n"
+                      "island_area_um2 62.7\n")
     with pytest.raises(MeasurementError, match="island_perimeter_um"):
+        extraction.read_budget(str(budget))
+
+
+def test_budget_without_pmos_contacts_fails(tmp_path):
+    budget = tmp_path / "budget"
+    lines = open(os.path.join(CASES, "extracted_known.budget")).read().splitlines()
+    budget.write_text("\n".join(line for line in lines if not line.startswith("pmos_gate")) + "\n")
+    with pytest.raises(MeasurementError, match="pmos_gate_contacts_per_head"):
         extraction.read_budget(str(budget))
 
 
