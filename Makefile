@@ -86,9 +86,21 @@ clean:
 
 # records outside CI
 
-noise-contributions: netlist extract
-	signoff sim records/krenca_records.toml noise_contributions --corner $(CORNER) > build/noise_contributions.$(CORNER).log
-	python3 -m krenca.contributions build/signoff/krenca_records.sim.noise_contributions/spec/noise_contributions/$(CORNER)/contributions.dat
+CONTRIBUTIONS_RUN := build/signoff/krenca_extracted_records.sim.noise_contributions/spec/noise_contributions/tt
+
+noise-contributions:
+	@mkdir -p build doc
+	@failure=; log=; \
+	$(MAKE) extract || failure="make extract exited with status $$?, so the noise run was not made"; \
+	if [ -z "$$failure" ]; then \
+	  log=build/noise_contributions.tt.log; \
+	  signoff sim records/krenca_extracted_records.toml noise_contributions --corner tt > $$log 2>&1 \
+	    || failure="signoff sim exited with status $$?"; \
+	  cat $$log; \
+	fi; \
+	python3 -m krenca.contributions page doc/noise_contributions.rst $(CONTRIBUTIONS_RUN) --failure "$$failure" $${log:+--log $$log}; \
+	echo "wrote doc/noise_contributions.rst"; \
+	test -z "$$failure"
 
 crossings: netlist extract
 	@for corner in ss_cold_low ff_hot_low ss_res_low ff_res_high; do \

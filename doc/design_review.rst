@@ -47,9 +47,9 @@ of the built amplifier and of the drawing plan brought L1 to L8.
      - degrades nf at 0.3 GHz
      - vbp is filtered by a res_high_po into MIM at the mirror gates, pulled up by
        power-down on the capacitor side.
-     - noise bench (nf row covers 0.3 GHz, nf_0p3g_db printed) and the list of the
-       largest contributions at 0.3 and 1.5 GHz (``make noise-contributions``,
-       recorded in doc/failures.rst)
+     - noise bench (nf row covers 0.3 GHz, nf_0p3g_db printed) and the record Noise
+       contributions of the extracted core (``make noise-contributions``), where the
+       bias network gives 0.15 % of the output noise power at 0.3 GHz
    * - R5
      - With gamma = 1 and the devices at 358 K, slow and hot at 1.5 GHz reaches 4.7
        to 5.3 dB at the nominal currents.

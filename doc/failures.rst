@@ -427,9 +427,10 @@ Largest noise contributions
 ``make noise-contributions`` (``signoff sim records/krenca_records.toml
 noise_contributions --corner tt``, deck records/noise_contributions.sp), schematic,
 tt, share of the output noise power. This record was made before the drawing, with RF
-2.245 um long and the lumped gate resistors rg2 and rg3 of that schematic. It was not
-run again: records/krenca_records.toml simulates the core's schematic, which no longer
-carries gate resistors, and on the extracted core every finger is its own device.
+2.245 um long and the lumped gate resistors rg2 and rg3 of that schematic. The record
+Noise contributions of the extracted core replaces it. It runs the same bench on the
+extracted core, with every finger, gate resistor and strap grouped by family, at 0.3,
+1.0 and 1.5 GHz.
 
 .. list-table::
    :header-rows: 1

@@ -78,6 +78,10 @@ Verilog with the transistors of the same run. The two-tone bench's floor lies 11
 1.78 (ss_cold) to 2.12 mA (ff_cold). The thinnest margin is mu, 1.042 at ss_hot near
 10 GHz.
 
+At 1 GHz on the extracted core at tt (`make noise-contributions`), M2 gives 47 % of
+the output noise power, RF 25 %, M3 10 % and M2's gate resistors 8 %, while M1, whose
+channel noise cancels, gives 1.8 %. The bias network gives 0.15 % at 0.3 GHz.
+
 After pd falls, rfout rises above its operating level while the bias filters charge.
 The startup bench prints that peak (no limit applies): 1.73 V at tt, and from 1.58 V
 (ff_hot) to 1.83 V (ff_cold) over the corners, on the extracted core. The mixer input
@@ -164,7 +168,7 @@ configuration in signoff/, prints each one's wall time and then signoff/pending.
 | `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
 | `make model-records` | two-tone and single-tone sweep of the model at tt, -45 to 0 dBm, beside the extracted record (doc/twotone_model.rst) |
 | `make datasheet` | the datasheet's plots and row table from the last whole run and both records |
-| `make noise-contributions` | largest noise contributions at 0.3 and 1.5 GHz (record) |
+| `make noise-contributions` | noise contributions by family on the extracted core at tt, 0.3, 1.0 and 1.5 GHz (doc/noise_contributions.rst) |
 | `make crossings` | ac, tran and startup at the crossings of the supply, temperature and passive ranges (record) |
 
 The project needs `signoff`, the sign-off command installed on this machine, with
@@ -189,4 +193,4 @@ the missed stretch goal nf_1g_typical, which gates nothing.
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | krenca.toml (every locked row), krenca_core.toml (the drawn core's DRC, LVS and own row), the locked limits and the pending list |
 | records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone) |
-| doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone records |
+| doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone and noise contributions records |
