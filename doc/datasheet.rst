@@ -129,7 +129,9 @@ budgets and the follower's well junction) and krenca_bias is its schematic with 
 wire loads between the two. signoff words the status of every row "on the schematic"
 because of that bias schematic. Least, typical (tt) and worst are taken over the five
 corners, and over the 30 samples of the fixed-seed mismatch run for nf_mismatch and
-cancellation_mismatch. The noise figures are estimates from .noise. model_gain
+cancellation_mismatch. cancellation_mismatch has no limit, and its worst is the higher
+end of the mean plus or minus 3 sigma, because a higher residual leaves more of M1's
+noise at the output. The noise figures are estimates from .noise. model_gain
 compares the model (model/krenca.sv in Icarus Verilog) with the same transistors at
 1 GHz.
 

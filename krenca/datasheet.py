@@ -27,6 +27,10 @@ NOT_MEASURED = "not measured"
 # table.md gives five significant digits
 AGREEMENT = 1e-4
 
+# the side on which a value is worse, for rows without a limit (table.md's worst of such
+# a row is only one of its ends); a higher residual means less of M1's noise cancels
+WORSE = {"cancellation_mismatch": "higher"}
+
 WIDTH, HEIGHT, DPI = 640, 420, 100
 COLOURS = ["black", "tab:red", "tab:blue", "tab:green", "tab:orange", "tab:purple", "tab:brown"]
 LIMIT_STYLE = {"color": "grey", "linestyle": "--", "linewidth": 1.2}
@@ -233,23 +237,38 @@ def typical_text(row, measured):
     return number(at_typical[0]) if at_typical else "-"
 
 
-def worst_value(row, measured, entry):
-    """The value that table.md calls worst, which must be values.csv's extreme on the limit's side."""
-    least = min(value.value for value in measured)
-    greatest = max(value.value for value in measured)
+def worse_side(row):
+    """'higher' or 'lower', from the limit, or from WORSE for a row that has none."""
     if row.maximum is not None and row.minimum is None:
-        candidates = [value for value in measured if value.value == greatest]
-    elif row.minimum is not None and row.maximum is None:
-        candidates = [value for value in measured if value.value == least]
+        return "higher"
+    if row.minimum is not None and row.maximum is None:
+        return "lower"
+    if row.minimum is None and row.maximum is None:
+        if row.name not in WORSE:
+            raise MeasurementError(f"row {row.name} has no limit and no side of worse in the datasheet generator")
+        return WORSE[row.name]
+    return None
+
+
+def worst_value(row, measured, entry):
+    """values.csv's extreme on the worse side. Where a limit gives that side, table.md's worst
+    must be that value; for a row without a limit it need only be one of the row's values."""
+    side = worse_side(row)
+    if side == "higher":
+        extremes = [value for value in measured if value.value == max(each.value for each in measured)]
+    elif side == "lower":
+        extremes = [value for value in measured if value.value == min(each.value for each in measured)]
     else:
-        candidates = measured
-    for value in candidates:
-        if value.where == entry["Where"] and agrees(entry["Worst"], value.value):
-            return value
-    raise MeasurementError(
-        f"row {row.name}: table.md gives worst {entry['Worst']} at {entry['Where'] or 'nowhere'}, "
-        f"values.csv gives {', '.join(f'{value.value:g} at {value.where}' for value in candidates)}"
-    )
+        extremes = measured
+    limited = row.minimum is not None or row.maximum is not None
+    allowed = extremes if limited else measured
+    matches = [value for value in allowed if value.where == entry["Where"] and agrees(entry["Worst"], value.value)]
+    if not matches:
+        listed = ", ".join(f"{value.value:g} at {value.where}" for value in allowed)
+        raise MeasurementError(
+            f"row {row.name}: table.md gives worst {entry['Worst']} at {entry['Where'] or 'nowhere'}, values.csv gives {listed}"
+        )
+    return matches[0] if limited else extremes[0]
 
 
 def table_cells(row, measured, entry):

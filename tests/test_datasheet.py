@@ -76,6 +76,31 @@ def test_table_least_typical_worst(tmp_path):
     assert rows["power_down_current"]["Row"] == "power_down_current (own)"
 
 
+@pytest.mark.parametrize("first, second", [("-18.0", "-16.0"), ("-16.0", "-18.0")])
+@pytest.mark.parametrize("printed", ["-18", "-16"])
+def test_row_without_limit_is_worst_on_its_worse_side(tmp_path, first, second, printed):
+    runs = copy_runs(tmp_path)
+    edit(runs / "values.csv", '3 samples",-18.0,dB,schematic\ncancellation_mismatch,"tt, 3sigma of 3 samples",-16.0',
+         f'3 samples",{first},dB,schematic\ncancellation_mismatch,"tt, 3sigma of 3 samples",{second}')
+    edit(runs / "table.md", "| no limit | -18 |", f"| no limit | {printed} |")
+    row = table_rows(run_table(runs, tmp_path))["cancellation_mismatch"]
+    assert (row["Least"], row["Greatest"]) == ("-18", "-16")
+    assert row["Worst"] == "-16 (tt, 3sigma of 3 samples)"
+
+
+def test_row_without_limit_needs_a_worse_side(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "WORSE", {})
+    with pytest.raises(MeasurementError, match="cancellation_mismatch has no limit and no side of worse"):
+        run_table(RUNS, tmp_path)
+
+
+def test_row_without_limit_must_agree_with_table(tmp_path):
+    runs = copy_runs(tmp_path)
+    edit(runs / "table.md", "| no limit | -18 |", "| no limit | -17 |")
+    with pytest.raises(MeasurementError, match="cancellation_mismatch: table.md gives worst -17"):
+        run_table(runs, tmp_path)
+
+
 def test_row_without_value_is_not_measured(tmp_path):
     model = table_rows(run_table(RUNS, tmp_path))["model_gain"]
     assert model["Limit"] == "at most 0.5 dB"

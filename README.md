@@ -57,7 +57,7 @@ named.
 | nf, noise figure 0.3 to 1.5 GHz (.noise estimate) | at most 4.5 dB | 3.81 dB | ff_hot (tt 3.08) |
 | nf_mismatch, at 1 GHz, 30 mismatch samples | at most 4.5 dB | 3.07 dB | tt, worst sample |
 | nf_1g_typical (stretch) | at most 3.0 dB | 3.03 dB, missed | tt |
-| cancellation_mismatch, residual of M1's drain noise | no limit | -18.3 dB | tt, 3 sigma about the mean of 30 samples |
+| cancellation_mismatch, residual of M1's drain noise | no limit | -16.5 dB | tt, mean plus 3 sigma of 30 samples |
 | gain, pad to output, 0.3 to 1.5 GHz | at least 13 dB | 14.10 dB | ff_hot |
 | s11, 0.3 to 1.5 GHz | at most -8 dB | -11.48 dB | ff_cold |
 | s11_stretch | at most -10 dB | -11.48 dB | ff_cold |
