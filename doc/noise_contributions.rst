@@ -32,53 +32,53 @@ fails.
      - 1.0 GHz (%)
      - 1.5 GHz (%)
    * - M1, matching device
-     - 0.46
-     - 1.79
-     - 3.46
+     - 0.47
+     - 1.90
+     - 3.66
    * - M2, auxiliary device
-     - 48.17
-     - 47.36
-     - 46.22
+     - 49.43
+     - 48.55
+     - 47.33
    * - M3, follower
-     - 9.88
-     - 9.71
-     - 9.47
+     - 10.13
+     - 9.95
+     - 9.70
    * - MP1, matching stage's load
      - 0.06
-     - 0.21
-     - 0.40
+     - 0.22
+     - 0.42
    * - MP2, auxiliary stage's load
-     - 4.69
-     - 4.55
-     - 4.43
+     - 4.81
+     - 4.66
+     - 4.54
    * - RF, feedback resistor
-     - 24.45
-     - 24.57
-     - 24.55
+     - 25.08
+     - 25.17
+     - 25.11
    * - RB, follower's bias resistor
-     - 0.15
+     - 0.16
      - 0.01
      - 0.00
    * - gate resistors of M1
-     - 0.06
-     - 0.16
-     - 0.29
+     - 0.05
+     - 0.14
+     - 0.26
    * - gate resistors of M2
-     - 8.52
-     - 8.22
-     - 7.80
+     - 7.21
+     - 6.94
+     - 6.57
    * - gate resistors of M3
-     - 1.71
-     - 1.70
-     - 1.68
+     - 1.45
+     - 1.44
+     - 1.42
    * - gate resistors of MP1 and MP2
      - 0.20
      - 0.20
      - 0.20
    * - strap resistors
-     - 1.51
-     - 1.51
-     - 1.50
+     - 0.79
+     - 0.79
+     - 0.79
    * - bias network (krenca_bias)
      - 0.15
      - 0.01
@@ -92,9 +92,9 @@ fails.
      - 100.00
      - 100.00
    * - Noise figure (dB)
-     - 3.00
+     - 2.94
+     - 2.98
      - 3.03
-     - 3.08
 
 Other holds 33 noise sources that fit no family. At 1.0 GHz the largest are rpd (2.8e-10
-%), xdut.xcore.x37 (1.7e-30 %), xdut.xcore.x30 (4.2e-31 %).
+%), xdut.xcore.x37 (3e-30 %), xdut.xcore.x130 (7.9e-31 %).
