@@ -25,9 +25,9 @@ build/krenca_core.spice: spice/krenca_core.spice build/krenca_match.spice build/
 
 # the core is drawn and extracted again on every call, so that no extraction of an older
 # drawing is ever simulated
-layout:
+layout: netlist
 	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/krenca_core.tcl > magic.log 2>&1 \
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/krenca.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	@test -s build/layout/krenca_core.gds && test -s build/layout/krenca_core.budget \
 	  || { cat build/layout/magic.log; echo "layout script wrote no GDS or budget" >&2; exit 1; }

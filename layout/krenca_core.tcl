@@ -1154,42 +1154,13 @@ proc draw_passives {rf_length straps_file} {
 }
 
 
-# unit counts and feedback resistor length, as in the schematic
-set m1_units 12
-set m2_units 35
-set m3_units 7
-set mp1_units 16
-set mp2_units 39
+# unit counts from the netlisted schematics, so that a sizing slip lands in both views
+set m1_units [unit_count krenca_match M1]
+set m2_units [unit_count krenca_aux M2]
+set m3_units [unit_count krenca_follower M3]
+set mp1_units [unit_count krenca_match MP1]
+set mp2_units [unit_count krenca_aux MP2]
 set rf_length 2.69
-
-# dc branch currents at ff_cold in mA, the corner of most current (records/branch_currents.sp,
-# rounded up); every strap, via and route that carries dc is checked at them
-array set ff_cold {M1 3.25 M2 9.55 M3 2.1 MP1 3.25 MP2 7.85}
-
-# average current limits at Tj 90 C in mA/um and mA/cut, sky130_fd_sc_hd__nom.tlef in libs.ref
-array set limit {m1 2.8 m2 2.8 m3 6.8 m4 6.8 mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
-
-# one line of the current check: what carries the current, how much, and its width in um
-# (a metal) or its number of cuts (a via)
-set loads {}
-proc carry {what current layer size} {
-    lappend ::loads [list $what $current $layer $size]
-}
-
-# cuts of a via2 area drawn by the via2 procedure over metal x by y: 0.2 cuts at 0.2 spacing
-# inside a 0.04 border
-proc via2_cuts {x y} {
-    set count 1
-    foreach length [list $x $y] {
-        set count [expr {$count * int(floor(($length - 0.2 - 0.08 + 0.2) / 0.4 + 1e-9))}]
-    }
-    return $count
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
 
 # a via2 array inset from the metal it joins, for the m2 and m3 enclosure rules
 proc via2 {x1 y1 x2 y2} {
@@ -1369,32 +1340,10 @@ pin vbsf metal3 [expr {$passives_width - 2.0}] [lindex $passives_pin(vbsf) 1] \
 save krenca_core
 gds write krenca_core.gds
 
-# the current check: every line, worst first, and the build stops above the limit
-set ratios {}
-foreach load $loads {
-    lassign $load what current layer size
-    lappend ratios [list [expr {$current / ($size * $limit($layer))}] $what $current $layer $size]
-}
-set ratios [lsort -real -decreasing -index 0 $ratios]
-puts "current check at ff_cold against the kit's average limits at Tj 90 C"
-foreach line $ratios {
-    lassign $line ratio what current layer size
-    set unit [expr {[string match via* $layer] || $layer eq "mcon" ? "cuts" : "um"}]
-    puts [format "  %-28s %-5s %6.2f mA on %6.2f %-4s ratio %.3f" $what $layer $current $size $unit $ratio]
-}
-set worst [lindex $ratios 0]
-puts [format "current check: worst ratio %.3f (%s, %s)" {*}[lrange $worst 0 2]]
-
 set budget [open krenca_core.budget w]
 foreach piece {nmos.budget pmos.budget passives.budget} {
     set handle [open $piece]
     puts -nonewline $budget [read $handle]
     close $handle
 }
-puts $budget [format "current_ratio_worst %.3f" [lindex $worst 0]]
 close $budget
-if {[lindex $worst 0] > 1.0} {
-    error [format "current check: %s carries %.2f mA on %s, ratio %.3f over the limit" \
-        [lindex $worst 1] [lindex $worst 2] [lindex $worst 3] [lindex $worst 0]]
-}
-quit -noprompt

@@ -1,5 +1,43 @@
 # lengths in um on Magic's 5 nm grid, currents in mA
 
+# dc branch currents at ff_cold in mA, the corner of most current (records/branch_currents.sp,
+# rounded up); every strap, via and route that carries dc is checked at them
+array set ff_cold {M1 3.25 M2 9.55 M3 2.1 MP1 3.25 MP2 7.85}
+
+# average current limits at Tj 90 C in mA/um and mA/cut, sky130_fd_sc_hd__nom.tlef in libs.ref
+array set limit {m1 2.8 m2 2.8 m3 6.8 m4 6.8 mcon 0.36 via1 0.29 via2 0.48 via3 0.48}
+
+# one line of the current check: what carries the current, how much, and its width in um
+# (a metal) or its number of cuts (a via)
+set loads {}
+proc carry {what current layer size} {
+    lappend ::loads [list $what $current $layer $size]
+}
+
+# cuts of a via2 area drawn by the via2 procedure over metal x by y: 0.2 cuts at 0.2 spacing
+# inside a 0.04 border
+proc via2_cuts {x y} {
+    set count 1
+    foreach length [list $x $y] {
+        set count [expr {$count * int(floor(($length - 0.2 - 0.08 + 0.2) / 0.4 + 1e-9))}]
+    }
+    return $count
+}
+
+# units of a device in a netlisted schematic: its instances, one line each, XNAME or the
+# bus members XNAME[k]
+proc unit_count {cell name} {
+    set path [file join $::netlists $cell.spice]
+    set handle [open $path]
+    set count 0
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp [format {^X%s(\[[0-9]+\])? } $name] $line]} {incr count}
+    }
+    close $handle
+    if {$count == 0} {error "$path has no instance of $name"}
+    return $count
+}
+
 proc rect {layer x1 y1 x2 y2} {
     set values {}
     foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
