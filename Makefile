@@ -35,7 +35,7 @@ layout: netlist
 extract: netlist layout
 	@rm -rf build/extracted build/extracted_own && mkdir -p build/extracted_own
 	signoff extract signoff/krenca_core.toml krenca_core
-	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
+	python3 -m krenca.extraction krenca_core build/layout/krenca_core.budget build/extracted/krenca_core.spice \
 	  build/extracted_own/krenca_core.spice
 
 # the layout picture of the README, drawn with KLayout's python module

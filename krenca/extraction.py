@@ -1,9 +1,10 @@
-"""The project's own extraction of the drawn core.
+"""The project's own extraction of a drawn block.
 
 Magic extracts capacitance only and the kit's MOS models carry no gate resistance, so
 this generator takes the netlist of `signoff extract` and adds what the rows must see:
 each MOS line's gate resistance, the resistance budgets of the high-current straps from
-the layout script, and the part of the follower's well junction that Magic leaves out.
+the layout script, and the part of each deep n-well island's junction that Magic leaves
+out.
 """
 
 import re
@@ -11,13 +12,13 @@ import sys
 
 from krenca.data import MeasurementError
 
-# devices that get a gate resistor, from the kit's rescap parameters rp1 (poly, ohm/sq)
+# every MOS line gets a gate resistor, from the kit's rescap parameters rp1 (poly, ohm/sq)
 # and rcp1 (ohm a licon on poly), through a scale that follows the corner
-GATE_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+MOS_PREFIXES = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 
 # straps that the layout script budgets: devices by model and gate net, the net that
 # the strap feeds, and the terminals that may sit on it (drain or source, or the gate)
-NFET, PFET = GATE_MODELS
+NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
 SIDES, GATE = (0, 2), (1,)
 STRAPS = {
     "common_source": (NFET, "vin", "vss", SIDES),
@@ -31,7 +32,8 @@ STRAPS = {
     "mp1_drain": (PFET, "vbp", "vx", SIDES),
 }
 
-# pw2dn junction of the kit at the island's reverse bias (vdd - rfout, about 1.05 V):
+# pw2dn junction of the kit at an island's reverse bias (vdd less one gate-source voltage,
+# about 1.05 V, for the follower's island on rfout and the replica's on rep):
 # cj = sw_pw_dnw_cj F/m2 with mj 0.33982 and pb 0.58758; cjsw = 3.743e-10 F/m scaled
 # by sw_pw_dnw_cj / 3.824e-4, with mjsw 0.23357 and php 0.5348
 JUNCTION_BIAS = 1.05
@@ -45,10 +47,8 @@ TYPICAL_CJ = 3.824e-4
 TYPICAL_RP1 = 48.2
 TYPICAL_RCP1 = 145.28
 
-# the drawing's geometry in the budget file, beside the strap figures, and the layout
-# script's own current check, which it reads and adds nothing for
-GEOMETRY = ("finger_width_um", "nmos_gate_contacts_per_head", "pmos_gate_contacts_per_head",
-            "island_area_um2", "island_perimeter_um")
+# the layout script's own current check, which the budget file reports and the generator
+# adds nothing for
 REPORTS = ("current_ratio_worst",)
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -61,9 +61,36 @@ def number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+class Finger:
+    """A drawn finger of one model and gate length: its width and the licons on each head."""
+
+    def __init__(self, model, length, width, contacts):
+        self.model, self.length, self.width, self.contacts = model, length, width, contacts
+
+
+class Island:
+    """A p-well island in deep n-well: its body and well nets, area (um2) and perimeter (um)."""
+
+    def __init__(self, body, well, area, perimeter):
+        self.body, self.well, self.area, self.perimeter = body, well, area, perimeter
+
+
+class Budget:
+    """The layout script's budget file: fingers, islands and strap resistances."""
+
+    def __init__(self, fingers, islands, straps):
+        self.fingers, self.islands, self.straps = fingers, islands, straps
+
+    def finger(self, device):
+        for finger in self.fingers:
+            if finger.model == device.model and abs(finger.length - device.length) < 1e-6:
+                return finger
+        raise MeasurementError(f"{device.name}: the budget draws no {device.model} finger of L {device.length:g} um")
+
+
 def read_budget(path):
-    """Lines of NAME VALUE from the layout script, as a dict of floats."""
-    budget = {}
+    """finger MODEL L W LICONS, island BODY WELL AREA PERIMETER and NAME VALUE lines."""
+    fingers, islands, straps = [], [], {}
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -73,13 +100,21 @@ def read_budget(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 2:
+        if fields[0] == "finger":
+            if len(fields) != 5:
+                raise MeasurementError(f"budget line not finger MODEL L W LICONS: {line!r}")
+            fingers.append(Finger(fields[1], *(number(field) for field in fields[2:])))
+        elif fields[0] == "island":
+            if len(fields) != 5:
+                raise MeasurementError(f"budget line not island BODY WELL AREA PERIMETER: {line!r}")
+            islands.append(Island(fields[1], fields[2], number(fields[3]), number(fields[4])))
+        elif len(fields) == 2:
+            straps[fields[0]] = number(fields[1])
+        else:
             raise MeasurementError(f"budget line not NAME VALUE: {line!r}")
-        budget[fields[0]] = number(fields[1])
-    for key in GEOMETRY:
-        if key not in budget:
-            raise MeasurementError(f"budget file has no {key}")
-    return budget
+    if not fingers:
+        raise MeasurementError(f"{path}: budget draws no finger")
+    return Budget(fingers, islands, straps)
 
 
 def logical_lines(text):
@@ -131,38 +166,33 @@ class Device:
         return " ".join([self.name, *self.nets, self.model, *self.parameters])
 
 
-def contacts_per_head(model, budget):
-    """Licons on each gate head of a finger, as the layout script drew them for the model."""
-    return budget["nmos_gate_contacts_per_head" if model == NFET else "pmos_gate_contacts_per_head"]
-
-
-def finger_gate_resistance(length, contacts, budget):
+def finger_gate_resistance(length, finger):
     """One finger's gate at typical: rp1 W/(12 L) for poly contacted at both ends, and the
     licons of both heads in parallel (ohm)."""
-    squares = budget["finger_width_um"] / (12 * length)
-    return TYPICAL_RP1 * squares + TYPICAL_RCP1 / (2 * contacts)
+    squares = finger.width / (12 * length)
+    return TYPICAL_RP1 * squares + TYPICAL_RCP1 / (2 * finger.contacts)
 
 
 def gate_resistance_expression(device, budget):
     """The line's fingers in parallel at typical, with a scale that follows the corner's
     rp1 and rcp1."""
-    contacts = contacts_per_head(device.model, budget)
-    typical = finger_gate_resistance(device.length, contacts, budget)
-    squares = budget["finger_width_um"] / (12 * device.length)
-    heads = 2 * contacts
-    value = typical / device.fingers(budget["finger_width_um"])
+    finger = budget.finger(device)
+    typical = finger_gate_resistance(device.length, finger)
+    squares = finger.width / (12 * device.length)
+    heads = 2 * finger.contacts
+    value = typical / device.fingers(finger.width)
     return f"{value:.6g} scale='(rp1*{squares:.6g}+rcp1/{heads:g})/{typical:.6g}'"
 
 
-def junction_expression(budget):
+def junction_expression(island):
     """The island's junction at the corner's sw_pw_dnw_cj, less the part Magic extracts.
 
     The value is the typical figure and its scale carries the corner, because signoff
     reads the value of a resistor or capacitor as a plain number.
     """
-    area = budget["island_area_um2"] * 1e-12 * AREA_FACTOR
-    perimeter = budget["island_perimeter_um"] * 1e-6 * PERIMETER_FACTOR
-    magic = budget["island_area_um2"] * MAGIC_OVERLAP
+    area = island.area * 1e-12 * AREA_FACTOR
+    perimeter = island.perimeter * 1e-6 * PERIMETER_FACTOR
+    magic = island.area * MAGIC_OVERLAP
     typical = (area + perimeter) * TYPICAL_CJ - magic
     return f"{typical:.6g} scale='({area + perimeter:.6g}*sw_pw_dnw_cj-{magic:.6g})/{typical:.6g}'"
 
@@ -184,16 +214,13 @@ def feedback_heads(lines, ohms, added):
     return [*lines[: found[0]], " ".join(fields), *lines[found[0] + 1 :]]
 
 
-def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
+def generate(netlist_text, budget, cell="krenca_core"):
     lines = logical_lines(netlist_text)
-    header = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt krenca_core ")]
+    header = [index for index, line in enumerate(lines) if line.lower().startswith(f".subckt {cell} ")]
     ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(header) != 1 or not ends:
-        raise MeasurementError("no single .subckt krenca_core ... .ends in the netlist")
+        raise MeasurementError(f"no single .subckt {cell} ... .ends in the netlist")
     ports = lines[header[0]].split()[2:]
-    for net in ("vin", "vx", "rfout", "vbp", "vdd", "vss"):
-        if net not in ports:
-            raise MeasurementError(f"krenca_core has no port {net}")
 
     body = lines[header[0] + 1 : ends[-1]]
     devices, others = [], []
@@ -201,20 +228,20 @@ def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
         if not line or line.startswith("*"):
             continue
         kind = line[0].lower()
-        if kind == "x" and any(model in line.split() for model in GATE_MODELS):
+        if kind == "x" and any(field.startswith(MOS_PREFIXES) for field in line.split()[1:6]):
             devices.append(Device(line))
         elif kind == "r":
             raise MeasurementError(f"resistor in a capacitance-only extraction: {line}")
         else:
             others.append(line)
     if not devices:
-        raise MeasurementError("no MOS device of the core in the netlist")
+        raise MeasurementError(f"no MOS device of {cell} in the netlist")
     for device in devices:
-        device.fingers(budget["finger_width_um"])
+        device.fingers(budget.finger(device).width)
 
     added = []
     for key, (model, gate, net, positions) in STRAPS.items():
-        if key not in budget:
+        if key not in budget.straps:
             continue
         node = f"{net}_{key}"
         moved = 0
@@ -228,10 +255,10 @@ def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
                     break
         if moved == 0:
             raise MeasurementError(f"strap {key}: no device of gate {gate} on {net}")
-        added.append(f"rstrap_{key} {node} {net} {budget[key]:.6g}")
-    if "rf_contacts" in budget:
-        others = feedback_heads(others, budget["rf_contacts"], added)
-    unknown = set(budget) - set(STRAPS) - set(GEOMETRY) - set(REPORTS) - {"rf_contacts"}
+        added.append(f"rstrap_{key} {node} {net} {budget.straps[key]:.6g}")
+    if "rf_contacts" in budget.straps:
+        others = feedback_heads(others, budget.straps["rf_contacts"], added)
+    unknown = set(budget.straps) - set(STRAPS) - set(REPORTS) - {"rf_contacts"}
     if unknown:
         raise MeasurementError(f"budget names no known strap: {sorted(unknown)}")
 
@@ -242,21 +269,27 @@ def generate(netlist_text, budget, island_net="rfout", well_net="vdd"):
         device.nets[1] = inner
         added.append(f"rgate{index} {gate} {inner} {value}")
 
-    added.append(f"cjunction {island_net} {well_net} {junction_expression(budget)}")
+    nets = set(ports) | {net for device in devices for net in device.nets}
+    for index, island in enumerate(budget.islands):
+        for net in (island.body, island.well):
+            if net not in nets:
+                raise MeasurementError(f"island on {island.body}: no net {net} in the netlist")
+        name = "cjunction" if len(budget.islands) == 1 else f"cjunction{index}"
+        added.append(f"{name} {island.body} {island.well} {junction_expression(island)}")
 
     out = [lines[header[0]], *others, *(device.line() for device in devices), *added, lines[ends[-1]]]
     return "\n".join(out) + "\n"
 
 
 def main(argv):
-    if len(argv) != 4:
-        sys.exit("usage: python3 -m krenca.extraction BUDGET EXTRACTED OUT")
-    budget_path, extracted_path, out_path = argv[1:]
+    if len(argv) != 5:
+        sys.exit("usage: python3 -m krenca.extraction CELL BUDGET EXTRACTED OUT")
+    cell, budget_path, extracted_path, out_path = argv[1:]
     try:
         budget = read_budget(budget_path)
         with open(extracted_path) as handle:
             text = handle.read()
-        result = generate(text, budget)
+        result = generate(text, budget, cell)
     except (OSError, MeasurementError) as error:
         sys.exit(f"extraction: {error}")
     with open(out_path, "w") as handle:

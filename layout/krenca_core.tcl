@@ -573,10 +573,9 @@ proc draw_nmos_array {m1_units m2_units m3_units straps_file} {
     set island_width [expr {$deep_right - $deep_left - 2 * $well_inside}]
     set island_height [expr {$deep_high - $deep_low - 2 * $well_inside}]
     set channel [open $straps_file w]
-    puts $channel "finger_width_um [format %g $finger_width]"
-    puts $channel "nmos_gate_contacts_per_head 2"
-    puts $channel "island_area_um2 [format %.2f [expr {$island_width * $island_height}]]"
-    puts $channel "island_perimeter_um [format %.2f [expr {2 * ($island_width + $island_height)}]]"
+    puts $channel "finger sky130_fd_pr__nfet_01v8_lvt $finger_length [format %g $finger_width] 2"
+    puts $channel [format "island rfout vdd %.2f %.2f" [expr {$island_width * $island_height}] \
+        [expr {2 * ($island_width + $island_height)}]]
     foreach name {common_source m2_drain m1_drain m3_source m3_drain vin_bus} {
         puts $channel [format "%s %.4f" $name [dict get $budgets $name]]
     }
@@ -1006,7 +1005,7 @@ proc draw_pmos_array {mp1_units mp2_units straps_file} {
 
     # strap budgets
     set file [open $straps_file w]
-    puts $file "pmos_gate_contacts_per_head 1"
+    puts $file "finger sky130_fd_pr__pfet_01v8_lvt 0.5 [expr {$channel / 1000.0}] 1"
     foreach name {pmos_source mp2_drain mp1_drain} {
         puts $file [format "%s %.4f" $name $budget($name)]
     }

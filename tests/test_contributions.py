@@ -122,10 +122,9 @@ C0 vin vss 10f
 """
 
 BUDGET = """\
-finger_width_um 4
-gate_contacts_per_head 2
-island_area_um2 50
-island_perimeter_um 30
+finger sky130_fd_pr__nfet_01v8_lvt 0.15 4 2
+finger sky130_fd_pr__pfet_01v8_lvt 0.5 4 1
+island rfout vdd 50 30
 common_source 0.04
 m1_drain 0.9
 m2_drain 0.2

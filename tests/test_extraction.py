@@ -115,20 +115,52 @@ def test_short_device_line_fails():
         generated("extracted_garbled.spice", "extracted_known.budget")
 
 
-def test_missing_budget_key_fails(tmp_path):
+def test_budget_without_fingers_fails(tmp_path):
     budget = tmp_path / "budget"
-    budget.write_text("finger_width_um 5\nnmos_gate_contacts_per_head 2\npmos_gate_contacts_per_head 1\n"
-                      "island_area_um2 62.7\n")
-    with pytest.raises(MeasurementError, match="island_perimeter_um"):
+    budget.write_text("island rfout vdd 62.7 32.4\ncommon_source 0.05\n")
+    with pytest.raises(MeasurementError, match="no finger"):
         extraction.read_budget(str(budget))
 
 
-def test_budget_without_pmos_contacts_fails(tmp_path):
+def test_garbled_budget_lines_fail(tmp_path):
+    budget = tmp_path / "budget"
+    for text in ("finger sky130_fd_pr__nfet_01v8_lvt 0.15 5\n", "island rfout vdd 62.7\n",
+                 "finger sky130_fd_pr__nfet_01v8_lvt 0.15 5 two\n"):
+        budget.write_text(text)
+        with pytest.raises(MeasurementError):
+            extraction.read_budget(str(budget))
+
+
+def test_device_of_an_undrawn_finger_fails(tmp_path):
     budget = tmp_path / "budget"
     lines = open(os.path.join(CASES, "extracted_known.budget")).read().splitlines()
-    budget.write_text("\n".join(line for line in lines if not line.startswith("pmos_gate")) + "\n")
-    with pytest.raises(MeasurementError, match="pmos_gate_contacts_per_head"):
-        extraction.read_budget(str(budget))
+    budget.write_text("\n".join(line for line in lines if "pfet" not in line) + "\n")
+    with open(os.path.join(CASES, "extracted_known.spice")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasurementError, match="pfet_01v8_lvt finger of L 0.5"):
+        extraction.generate(text, extraction.read_budget(str(budget)))
+
+
+def test_every_island_gets_its_own_junction(tmp_path):
+    budget = tmp_path / "budget"
+    budget.write_text(open(os.path.join(CASES, "extracted_known.budget")).read()
+                      + "island vdd_follower vdd 31.35 16.2\n")
+    with open(os.path.join(CASES, "extracted_known.spice")) as handle:
+        text = handle.read()
+    junctions = elements(extraction.generate(text, extraction.read_budget(str(budget))), "cjunction")
+    assert sorted(fields[1:3] for fields in junctions.values()) == [["rfout", "vdd"], ["vdd_follower", "vdd"]]
+    by_body = {fields[1]: value(fields) for fields in junctions.values()}
+    # half the area and perimeter give half the kit's junction, less half of Magic's part
+    assert by_body["vdd_follower"] == pytest.approx(by_body["rfout"] / 2, rel=1e-3)
+
+
+def test_island_on_an_unknown_net_fails(tmp_path):
+    budget = tmp_path / "budget"
+    budget.write_text(open(os.path.join(CASES, "extracted_known.budget")).read() + "island rep vdd 31.35 16.2\n")
+    with open(os.path.join(CASES, "extracted_known.spice")) as handle:
+        text = handle.read()
+    with pytest.raises(MeasurementError, match="no net rep"):
+        extraction.generate(text, extraction.read_budget(str(budget)))
 
 
 def test_unknown_strap_fails(tmp_path):
@@ -142,7 +174,8 @@ def test_unknown_strap_fails(tmp_path):
 
 def test_netlist_without_core_fails():
     with pytest.raises(MeasurementError, match="krenca_core"):
-        extraction.generate("X0 a b c d sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n", {"finger_width_um": 5})
+        extraction.generate("X0 a b c d sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n",
+                            extraction.read_budget(os.path.join(CASES, "extracted_known.budget")))
 
 
 def parallel_gate_resistance(text, gates, drain_nets):
