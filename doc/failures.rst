@@ -332,6 +332,60 @@ settings moves the bias was not traced.
 *Fix:* none in the decks. The figures are those of the run under signoff, and the
 README says that the decks need signoff's start-up file.
 
+F21. A current check that could not stop the build
+--------------------------------------------------
+
+*Seen:* with the current check moved into the main layout script, a test run with
+M1's ff_cold current raised to 5.25 mA printed a ratio of 1.25 on the vx riser, and
+``make layout`` still ended with status 0 and a GDS.
+
+*Cause:* Magic run on a script with -dnull ends with status 0 after a Tcl error. The
+core's earlier checks only stopped the build because their error came before the
+budget file was written, which the Makefile tests for.
+
+*Fix:* the main script runs inside a ``catch`` and ends Magic with ``exit 1`` and the
+error on any Tcl error, so every check in the script fails the build.
+
+F22. Gate bars drawn across the diffusion of the row procedure's first rows
+-------------------------------------------------------------------------
+
+*Seen:* the first test rows of the row procedure (nfet_01v8, W 5, L 2) showed
+"Transistor width < 0.42um" between the units in Magic's full rules. The poly bars
+lay at 2.11 to 2.44 um, inside the fingers' diffusion, where 2.61 to 2.94 um was
+meant.
+
+*Cause:* the finger width was given as the integer 5, and Tcl's ``expr`` divides two
+integers as integers, so W/2 was 2.
+
+*Fix:* the procedure takes W and L as doubles before any arithmetic.
+
+F23. A device drawn with one gate head moved off its centre
+-----------------------------------------------------------
+
+*Seen:* with gate contacts at the top head only (``topc 1 botc 0``), the kit's MOS
+generator drew the fingers' diffusion about 0.3 um below the placement point, so the
+row's stripes and bars missed their contacts.
+
+*Cause:* the generator centres the device's bounding box, not its diffusion, on the
+placement point, and one contacted head makes the box lopsided.
+
+*Fix:* every unit of the row procedure has contacted heads at both ends, which keeps
+the diffusion centred and matches the core's units. The lower heads get poly and li
+bars, so that the short heads of L 0.15 merge.
+
+F24. A metal4 join with no via3 cuts
+------------------------------------
+
+*Seen:* in an extraction of a test row, a diode unit's drain track and gate track came
+out as two nets although a metal4 strap joined them over via3 areas.
+
+*Cause:* the via3 areas were 0.3 um tall. Magic generates cuts only where a via3 area
+holds a 0.2 um cut with its 0.06 um border, 0.32 um, and it gives no error for an
+area too small.
+
+*Fix:* the join's via3 areas are 0.4 um tall on 0.5 um tracks. The core's metal4 strap
+on the vin buses was checked the same way: its GDS holds 6988 via3 cuts.
+
 Records
 =======
 
