@@ -29,8 +29,10 @@ layout: netlist
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/krenca.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
-	@test -s build/layout/krenca_core.gds && test -s build/layout/krenca_core.budget \
-	  || { cat build/layout/magic.log; echo "layout script wrote no GDS or budget" >&2; exit 1; }
+	@for cell in krenca_core krenca_bias; do \
+	  test -s build/layout/$$cell.gds && test -s build/layout/$$cell.budget \
+	    || { cat build/layout/magic.log; echo "layout script wrote no GDS or budget of $$cell" >&2; exit 1; }; \
+	done
 
 extract: netlist layout
 	@rm -rf build/extracted build/extracted_own && mkdir -p build/extracted_own
@@ -38,9 +40,10 @@ extract: netlist layout
 	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
 	  build/extracted_own/krenca_core.spice
 
-# the layout picture of the README, drawn with KLayout's python module
+# the layout pictures of the README, drawn with KLayout's python module
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_core.gds doc/plots/krenca_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_bias.gds doc/plots/krenca_bias_layout.png
 
 characterise: netlist extract
 	@for bench in ac noise twotone stability tran startup model; do \

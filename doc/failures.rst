@@ -332,6 +332,32 @@ settings moves the bias was not traced.
 *Fix:* none in the decks. The figures are those of the run under signoff, and the
 README says that the decks need signoff's start-up file.
 
+F21. A bent resistor read 0.35 um too long
+------------------------------------------
+
+*Seen:* the first lvs of krenca_bias read RBP, the generator's bent resistor of four
+legs at l 9.695 um, as L 35.36 um against the schematic's 35. Test cells with legs of
+8.0, 8.75, 9.69 and 9.70 um read 28.23, 31.23, 34.99 and 35.03 um.
+
+*Cause:* on Magic's 5 nm grid the extracted length is nx l less 1.2567 um for each
+bend. Half of 9.695 um lies off that grid, and the length came out 0.35 um (one
+resistor width) longer than that rule gives. Where the generator's rounding adds it
+was not traced.
+
+*Fix:* the layout script rounds l to 10 nm, so RBP has legs of 9.69 um and reads
+34.99 um.
+
+F22. Lone short gates under the minimum metal1 area
+---------------------------------------------------
+
+*Seen:* the first DRC of krenca_bias reported m1.6 (0.083 um2) at the two dummies of
+the nmos switch row (W 1 um, L 0.15 um), in both decks.
+
+*Cause:* the row procedure draws the metal1 bar under a run of gates as long as the
+run, 0.33 um for one gate of L 0.15 um, and 0.23 um high.
+
+*Fix:* the row procedure lengthens that bar to 0.37 um where the run is shorter.
+
 Records
 =======
 

@@ -1,4 +1,4 @@
-"""Draws the core's layout from its GDS into a small PNG, with the kit's layer colours."""
+"""Draws a cell's layout from its GDS into a small PNG, with the kit's layer colours."""
 
 import os
 import sys

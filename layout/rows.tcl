@@ -213,7 +213,9 @@ proc unit_row {cell pattern unit owners below above} {
             rect li $x1 [expr {$sign * ($width / 2 + 0.19)}] $x2 [expr {$sign * ($width / 2 + 0.36)}]
         }
         rect m1 $x1 $bar_low $x2 $bar_high
-        rect m1 $x1 [expr {-$bar_low}] $x2 [expr {-$width / 2 - 0.39}]
+        # the lower bar of a lone short gate is widened to the 0.083 um2 minimum area
+        set grow [expr {max(0.0, (0.37 - ($x2 - $x1)) / 2)}]
+        rect m1 [expr {$x1 - $grow}] [expr {-$bar_low}] [expr {$x2 + $grow}] [expr {-$width / 2 - 0.39}]
     }
     foreach owner [split $pattern ""] x $centres {
         if {$owner eq "D"} {

@@ -46,7 +46,7 @@ gives least, typical and worst figures of every row with its plots. The
 core (krenca_match, krenca_aux and krenca_follower) is simulated as the project's own
 extraction of its drawn layout: Magic's capacitance, with each finger's gate
 resistance, the strap resistance budgets and the follower's well junction added by
-krenca/extraction.py. The bias network krenca_bias is still a schematic, so signoff
+krenca/extraction.py. The bias network krenca_bias is simulated from its schematic, so signoff
 labels every row "met on the schematic". The noise figure is an estimate from .noise.
 Worst over the five corners (tt; ss at 1.7 V, 85 C and -40 C with high resistors and
 capacitors; ff at 1.9 V, -40 C and at 1.7 V, 85 C with low ones) unless a corner is
@@ -150,6 +150,38 @@ in series, are 0.052 ohm for the common source of M1 and M2, 0.29 ohm for M2's d
 drawn 5 um finger is 206.5 ohm at tt (one licon at each head), so 8.6 ohm for M1,
 2.95 ohm for M2 and 14.8 ohm for M3.
 
+![krenca_bias layout](doc/plots/krenca_bias_layout.png)
+
+The bias network is 132.6 x 47.7 um (6322 um2). `layout/krenca_bias.tcl` draws it as
+rows of unit fingers with the row procedure of `layout/rows.tcl`, and reads every
+unit count from the netlisted schematic. MN0, MN1 and MN2 interleave in one
+common-centroid row with a dummy at each end. The 76 units of MPR0 and MPR1 fill two
+rows stacked face to face, each a common centroid of half of each device, so that
+their gate tracks meet. MPD and the switches have rows of their own geometry, with
+MI0 drawn as two 1 um units. MR0 and MR1 are units of the core's own finger (two 5 um
+fingers at L 0.15 um) on the core's finger span, y 6.315 to 11.315 um, at the edge
+that faces the core, and MR1 sits in its own p-well island in deep n-well with its
+body on rep. CBP is two MIM halves of 22.63 um whose top plates are joined on metal4
+under them. RBP is a resistor of four legs (the generator's l of 9.69 um, which Magic
+extracts as L 34.99 um). The metal3 tracks under the bottom rows lie on common
+levels and join from row to row, and metal4 straps tie the pmos rows to them.
+
+| Pin | Layer | Place (um, the cell's own) |
+| --- | --- | --- |
+| ibias | metal4 | right edge, y 4.3 to 13.3 |
+| pd | metal4 | bottom edge, x 18.17 to 19.17 |
+| vbp | metal4 | left edge, y 31.4 to 32.0, on CBP's top plate |
+| vbsf | metal3 | left edge, y 1.6 to 2.1 |
+| vdd | metal3 | top rail, y 46.16 to 47.66 |
+| vss | metal3 | bottom rail, y 0 to 1.2 |
+
+Magic's full rules and the kit's KLayout deck report no error in its GDS, and netgen
+matches it with build/krenca_bias.spice. These are signoff's drc and lvs checks, run
+on a configuration that holds this cell alone and is not kept in signoff/. The
+benches still simulate the bias network's schematic. Its budget gives the straps
+over 1 ohm in series with a device that sets a bias: 3.70 ohm at MR0's source,
+3.29 ohm at MR1's and 5.87 ohm at MPD's.
+
 ## Commands
 
 `make` netlists the four schematics into build/ with xschem, draws and extracts the
@@ -161,9 +193,9 @@ configuration in signoff/, prints each one's wall time and then signoff/pending.
 | --- | --- |
 | `make` | netlists, extracts and runs every bench at tt |
 | `make test` | netlists, extracts, unit tests, the model's bench, whole signoff runs, pending list (CI) |
-| `make layout` | draws the core into build/layout/ (GDS and strap budget) |
+| `make layout` | draws the core and the bias network into build/layout/ (GDS and budgets) |
 | `make extract` | redraws, extracts with signoff and builds the project's extraction in build/extracted_own/ |
-| `make layout-plot` | the layout picture of this page |
+| `make layout-plot` | the layout pictures of this page |
 | `make model-check` | the model's self-checking bench in Icarus (part of `make test`) |
 | `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
 | `make model-records` | two-tone and single-tone sweep of the model at tt, -45 to 0 dBm, beside the extracted record (doc/twotone_model.rst) |
@@ -186,7 +218,7 @@ the missed stretch goal nf_1g_typical, which gates nothing.
 | --- | --- |
 | xschem/ | the four leaf cells, one block a file |
 | spice/ | krenca_core (the three core leaves) and krenca_lna (core, bias and the wire loads between them) |
-| layout/ | the core's Magic script and the layout picture's script |
+| layout/ | the Magic scripts of the core and the bias network, their row procedure, and the layout pictures' script |
 | benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, core_ac for the core's own row, and model/ (the model bench's block decks) |
 | model/ | the real-number model, its self-checking bench, and the tone and level benches that the model bench and record run |
 | krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling), the model bench, the extraction generator, the records' pages and the datasheet's plots |
