@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := krenca_match krenca_aux krenca_follower krenca_bias
-NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice
+NETLISTS := $(LEAVES:%=build/%.spice) build/krenca_core.spice build/krenca_lna.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
@@ -23,20 +23,32 @@ build/%.spice: xschem/%.sch
 build/krenca_core.spice: spice/krenca_core.spice build/krenca_match.spice build/krenca_aux.spice build/krenca_follower.spice
 	cat $^ > $@
 
-# the core is drawn and extracted again on every call, so that no extraction of an older
-# drawing is ever simulated
+# the top cell's schematic for lvs: its level without the wire loads, which are ideal
+# capacitors, then the core and the bias network
+build/krenca_lna.spice: spice/krenca_lna.spice build/krenca_core.spice build/krenca_bias.spice
+	grep -iv '^c' spice/krenca_lna.spice > $@
+	cat build/krenca_core.spice build/krenca_bias.spice >> $@
+
+# every cell is drawn and extracted again on every call, so that no extraction of an older
+# drawing is ever simulated; the top cell's LEF is written with its GDS
+LAYOUT_VIEWS := krenca_core.gds krenca_core.budget krenca_bias.gds krenca_lna.gds krenca_lna.budget krenca_lna.lef
+
 layout: netlist
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/krenca.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
-	@test -s build/layout/krenca_core.gds && test -s build/layout/krenca_core.budget \
-	  || { cat build/layout/magic.log; echo "layout script wrote no GDS or budget" >&2; exit 1; }
+	@for view in $(LAYOUT_VIEWS); do \
+	  test -s build/layout/$$view || { cat build/layout/magic.log; echo "layout script wrote no $$view" >&2; exit 1; }; \
+	done
 
+# the blocks' extractions and the flat top's, which the wire-load test compares
 extract: netlist layout
 	@rm -rf build/extracted build/extracted_own && mkdir -p build/extracted_own
-	signoff extract signoff/krenca_core.toml krenca_core
+	signoff extract signoff/krenca.toml krenca_core
 	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
 	  build/extracted_own/krenca_core.spice
+	signoff extract signoff/krenca.toml krenca_bias
+	signoff extract signoff/krenca_lna.toml krenca_lna
 
 # the layout picture of the README, drawn with KLayout's python module
 layout-plot: layout

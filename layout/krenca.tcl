@@ -6,6 +6,8 @@ if {[catch {
 
     # cells, each written to its own GDS with its budget
     source [file join $here krenca_core.tcl]
+    source [file join $here krenca_bias.tcl]
+    source [file join $here krenca_lna.tcl]
 
     # the current check: every line, worst first, and the build stops above the limit
     set ratios {}
@@ -22,7 +24,7 @@ if {[catch {
     }
     set worst [lindex $ratios 0]
     puts [format "current check: worst ratio %.3f (%s, %s)" {*}[lrange $worst 0 2]]
-    foreach cell {krenca_core} {
+    foreach cell {krenca_core krenca_lna} {
         set budget [open $cell.budget a]
         puts $budget [format "current_ratio_worst %.3f" [lindex $worst 0]]
         close $budget

@@ -119,7 +119,7 @@ patch's first lines say that it is a deliberate test bug.
 | --- | --- | --- | --- |
 | pd_switch_polarity | the ibias power-down switch driven from the inverter output | power_down_current | none (the amplifier is off) |
 | mn1_count_slip | MN1's bus written [7:0], the reference MN0's count, so the vbp diode gets half its current | gain (12.52 dB at ff_hot) | gain_db falls from 15.93 to 14.32 dB at tt, and the noise density rises from 0.405 to 0.513 nV/sqrt(Hz) |
-| missing_vx_via (krenca_core.toml) | no via between MP1's drain stub and the vx bus | lvs | none (the layout is refused) |
+| missing_vx_via (krenca_lna.toml) | no via between MP1's drain stub and the vx bus | lvs | none (the layout is refused) |
 
 The mirror-count figures come from `signoff sim signoff/krenca.toml ac` and `model` at tt
 and ff_hot on a patched copy (extracted core, bias schematic).
@@ -138,17 +138,67 @@ halves of 22.63 um) sit on the left. The channel between the rows carries vx, g3
 rfout, vdd_follower and vdd. Every port is labelled on metal3 (vx on metal2) in the
 top cell.
 
-`signoff run signoff/krenca_core.toml` ends in SIGNOFF PASS: zero errors in the
-kit's KLayout deck and in Magic's full rules, an LVS match in netgen, and the core's
-own row core_gain_1g (gain at 1 GHz on Magic's extraction with the bias schematic) at
-tt, ss_hot and ff_cold. Its planted fault missing_vx_via (no via between MP1's drain
-stub and the vx bus) is caught by lvs.
-
 The strap resistances that the layout script budgets, and that the extraction adds
 in series, are 0.052 ohm for the common source of M1 and M2, 0.29 ohm for M2's drain,
 0.20 ohm for the PMOS sources and 0.23 ohm for MP2's drain. The gate resistance of a
 drawn 5 um finger is 206.5 ohm at tt (one licon at each head), so 8.6 ohm for M1,
 2.95 ohm for M2 and 14.8 ohm for M3.
+
+### Top cell
+
+`layout/krenca_lna.tcl` draws the top cell krenca_lna, which places krenca_core at the
+origin and krenca_bias 4 um to its right with the same bottom edge, and writes its GDS
+and its LEF abstract (`lef write -pinonly`, each pin's label area as the pin and all
+other metal as obstruction). It reads every pin of both blocks from its label, and
+stops the build if a block's pin is not on the edge that its route expects: vbp on the
+bias network's left edge, vbsf on its left or bottom edge, ibias and pd on its right
+or bottom edge, vdd along its top and vss along its bottom. With a bias network of
+60 x 50 um the cell is 172.0 x 59.5 um (10237 um2), from y = -4.5 to 55.0 um in the
+core's coordinates.
+
+| Net | Route | Layer, width |
+| --- | --- | --- |
+| rfin | the core's vin pin straight down under the vss bus to the bottom edge | metal2, 2 um |
+| rfout | the core's rfout pin between the rows straight up over the PMOS row to the top edge | metal4, 1.65 um |
+| vbp | the right end of the core's vbp line, over its vdd riser and the follower tie, to the bias network's vbp pin | metal4, 0.6 um |
+| vbsf | the core's vbsf pin, down and along over the vss bus, up to the bias network's vbsf pin | metal4, 0.6 um |
+| vdd | a bus over both blocks, a drop onto the core's vdd pin, a tie down the core's empty right side to its vdd_follower pin, and a tab into the bias network's rail | metal3 and metal4, 4 um bus |
+| vss | a bus under both blocks with tabs into their vss rails | metal3, 4 um |
+
+vbp and vbsf run beside neither rfin nor rfout. vbsf crosses rfin once, at right
+angles with the vss bus between them, and rfout crosses the core's vbp line once, at
+right angles on metal4 over its metal3. A vss line of metal4 stands between the vbsf
+channel and the vin strap of the NMOS row, which the channel would otherwise face on
+metal4 along the whole row. The layout script budgets the supply routes from the pin's
+edge to each block's pin and stops the build at 0.1 ohm: vdd has 0.038 ohm to the
+core's vdd pin, 0.063 ohm to the follower's drain and 0.002 ohm to the bias network,
+and vss has 0.003 ohm to the core and 0.004 ohm to the bias network. In the current
+check at ff_cold (the bias network taken as 1 mA) the buses are the worst of the top
+cell's routes, at ratios 0.52 (vdd) and 0.51 (vss).
+
+| Pin | Layer | Place in the top cell |
+| --- | --- | --- |
+| rfin | metal2 | bottom edge, x 37.78 to 39.78 um |
+| rfout | metal4 | top edge, x 68.07 to 69.72 um |
+| ibias | metal3 | the bias network's pin at the right edge, or metal4 down to the bottom edge |
+| pd | metal3 | as ibias |
+| vdd | metal3 | the top bus, from x 92.90 um to the right edge |
+| vss | metal3 | the bottom bus, the whole width |
+
+The wire loads cw_vbp and cw_vbsf in spice/krenca_lna.spice are the capacitance that
+the flat extraction of krenca_lna finds on each bias line, less what the extractions
+of the core and the bias network alone find on it (`python3 -m krenca.wire_loads` after
+`make extract`). tests/test_wire_loads.py holds them within 10 % of the extractions.
+The committed 5.4 fF (vbp) and 19.6 fF (vbsf) were extracted with a stand-in for the
+bias network that carries its pins and rails only, so they will move when it is
+drawn. Most of vbsf's load is its channel over the vss bus.
+
+With that stand-in, `signoff run signoff/krenca_lna.toml --only drc,lef` finds zero
+errors in the kit's KLayout deck and in Magic's full rules, and passes the LEF. LVS,
+the extraction, the row lna_gain_1g and the planted fault missing_vx_via need the
+bias network's layout, and `make extract` needs signoff/krenca.toml to list it beside
+the core. Against a schematic with an empty bias network, netgen matches the core's
+112 devices and the six ports, and the fault leaves vx unmatched.
 
 ## Commands
 
@@ -161,8 +211,8 @@ configuration in signoff/, prints each one's wall time and then signoff/pending.
 | --- | --- |
 | `make` | netlists, extracts and runs every bench at tt |
 | `make test` | netlists, extracts, unit tests, the model's bench, whole signoff runs, pending list (CI) |
-| `make layout` | draws the core into build/layout/ (GDS and strap budget) |
-| `make extract` | redraws, extracts with signoff and builds the project's extraction in build/extracted_own/ |
+| `make layout` | draws the core, the bias network and the top cell into build/layout/ (GDS, budgets and the top cell's LEF) |
+| `make extract` | redraws, extracts the core, the bias network and the flat top cell with signoff, and builds the core's own extraction in build/extracted_own/ |
 | `make layout-plot` | the layout picture of this page |
 | `make model-check` | the model's self-checking bench in Icarus (part of `make test`) |
 | `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
@@ -176,8 +226,9 @@ ngspice, xschem, Magic, Icarus Verilog and the SKY130 kit under PDK_ROOT (netgen
 KLayout run inside signoff's checks); `bash .ci/run` installs make, pytest and
 matplotlib where they are missing. The last line of a signoff run is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that all that failed stands in
-signoff/pending, the list of rows not met yet and of parts not built yet. Both
-configurations now end in SIGNOFF PASS. The list holds one entry of the project's own,
+signoff/pending, the list of rows not met yet and of parts not built yet. The whole
+run of signoff/krenca.toml ends in SIGNOFF PASS, and signoff/krenca_lna.toml waits for
+the bias network's layout. The list holds one entry of the project's own,
 the missed stretch goal nf_1g_typical, which gates nothing.
 
 ## Files
@@ -186,11 +237,11 @@ the missed stretch goal nf_1g_typical, which gates nothing.
 | --- | --- |
 | xschem/ | the four leaf cells, one block a file |
 | spice/ | krenca_core (the three core leaves) and krenca_lna (core, bias and the wire loads between them) |
-| layout/ | the core's Magic script and the layout picture's script |
-| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, core_ac for the core's own row, and model/ (the model bench's block decks) |
+| layout/ | the main Magic script (krenca.tcl), the row procedure, the core's, the bias network's and the top cell's scripts, and the layout picture's script |
+| benches/ | ngspice testbenches: ac, noise, twotone, stability, tran, startup, lna_ac for the top cell's own row, and model/ (the model bench's block decks) |
 | model/ | the real-number model, its self-checking bench, and the tone and level benches that the model bench and record run |
-| krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling), the model bench, the extraction generator, the records' pages and the datasheet's plots |
+| krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling), the model bench, the extraction generator, the wire loads between the blocks, the records' pages and the datasheet's plots |
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | krenca.toml (every locked row), krenca_core.toml (the drawn core's DRC, LVS and own row), the locked limits and the pending list |
+| signoff/ | krenca.toml (every locked row), krenca_lna.toml (the top cell's DRC, LVS, LEF and own rows), the locked limits and the pending list |
 | records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone) |
 | doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone and noise contributions records |
