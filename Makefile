@@ -41,13 +41,14 @@ layout: netlist
 	  test -s build/layout/$$view || { cat build/layout/magic.log; echo "layout script wrote no $$view" >&2; exit 1; }; \
 	done
 
-# the blocks' extractions and the flat top's, which the wire-load test compares
+# the blocks' extractions and the flat top's, which the wire-load test compares; the
+# core's comes without the own extraction that is built from it
 extract: netlist layout
 	@rm -rf build/extracted build/extracted_own && mkdir -p build/extracted_own
-	signoff extract signoff/krenca.toml krenca_core
+	signoff extract -D own_extraction= signoff/krenca.toml krenca_core
 	python3 -m krenca.extraction build/layout/krenca_core.budget build/extracted/krenca_core.spice \
 	  build/extracted_own/krenca_core.spice
-	signoff extract signoff/krenca.toml krenca_bias
+	signoff extract -D own_extraction= signoff/krenca.toml krenca_bias
 	signoff extract signoff/krenca_lna.toml krenca_lna
 
 # the layout picture of the README, drawn with KLayout's python module
