@@ -1,6 +1,4 @@
-krenca core ac: gain of the drawn core at 1 GHz, biased by the schematic bias network
-.include $ROOT/spice/krenca_lna.spice
-.include $ROOT/build/krenca_bias.spice
+krenca lna ac: gain of the drawn top cell at 1 GHz, core and bias network as extracted
 
 vdd vdd 0 {vdd}
 ibias 0 ibias 100u
