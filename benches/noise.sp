@@ -17,8 +17,8 @@ cpad pad 0 150f
 
 xcore pad rfout vx vbp vbsf vdd vdd_follower 0 krenca_core
 xbias ibias pd vbp vbsf vdd 0 krenca_bias
-cw_vbp vbp 0 5.4f
-cw_vbsf vbsf 0 19.6f
+cw_vbp vbp 0 5.0f
+cw_vbsf vbsf 0 19.7f
 iprobe 0 vx dc 0 ac 0
 
 * mixer load

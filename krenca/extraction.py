@@ -30,6 +30,9 @@ STRAPS = {
     "pmos_source": (PFET, "vbp", "vdd", SIDES),
     "mp2_drain": (PFET, "vbp", "rfout", SIDES),
     "mp1_drain": (PFET, "vbp", "vx", SIDES),
+    "mr0_source": (NFET, "rep", "vss", SIDES),
+    "mr1_source": (NFET, "vbsf", "rep", SIDES),
+    "mpd_source": (PFET, "vbpd", "vdd", SIDES),
 }
 
 # pw2dn junction of the kit at an island's reverse bias (vdd less one gate-source voltage,

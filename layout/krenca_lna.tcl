@@ -20,6 +20,18 @@ proc extent {cell name layer} {
     return [lmap value $values {expr {$value * 0.005}}]
 }
 
+# the layer of a pin's label
+proc pin_layer {cell name} {
+    load $cell
+    select clear
+    box values 0 0 0 0
+    findlabel $name
+    select area label
+    set layer [lindex [setlabel layer] 0]
+    select clear
+    return $layer
+}
+
 proc shifted {area dx dy} {
     lassign $area x1 y1 x2 y2
     list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
@@ -93,6 +105,10 @@ set vbp_line [extent krenca_core vbp metal3]
 foreach name {vbp vbsf ibias pd vdd vss} {
     set bias_pin($name) [shifted [span krenca_bias $name] $bias_x 0]
 }
+foreach name {vbp ibias pd} {
+    set bias_layer($name) [pin_layer krenca_bias $name]
+    if {$bias_layer($name) ni {metal3 metal4}} {error "the bias's $name pin is on $bias_layer($name)"}
+}
 
 cellname create krenca_lna
 load krenca_lna
@@ -140,10 +156,14 @@ switch [side $bias_pin(vbsf) $bias_area {left bottom} "the bias's vbsf pin"] {
     left {
         # a metal3 stub out into the gap, landed there under the follower tie
         if {$y2 > [lindex $core_pin(vdd_follower) 1] - 1.0} {error "the bias's vbsf pin sits beside the follower tie"}
+        # the landing is 1 um square, because a via3 area under 0.32 um gets no cuts
         set vbsf_to [expr {$bias_left - 1.5}]
+        set pad [list [expr {$vbsf_to - 0.5}] [expr {[halfway $y1 $y2] - 0.5}] \
+            [expr {$vbsf_to + 0.5}] [expr {[halfway $y1 $y2] + 0.5}]]
         rect metal3 [expr {$vbsf_to - 0.5}] $y1 $x2 $y2
-        rect metal4 [expr {$vbsf_to - 0.5}] $y1 [expr {$vbsf_to + 0.5}] $y2
-        via3 [expr {$vbsf_to - 0.5}] $y1 [expr {$vbsf_to + 0.5}] $y2
+        rect metal3 {*}$pad
+        rect metal4 {*}$pad
+        via3 {*}$pad
     }
     bottom {
         set vbsf_to [halfway $x1 $x2]
@@ -173,7 +193,7 @@ side $bias_pin(vbp) $bias_area left "the bias's vbp pin"
 lassign $bias_pin(vbp) x1 y1 x2 y2
 set vbp_to [halfway $y1 $y2]
 rect metal4 $x1 $y1 $x2 $y2
-via3 $x1 $y1 $x2 $y2
+if {$bias_layer(vbp) eq "metal3"} {via3 $x1 $y1 $x2 $y2}
 set jog [halfway $core_right $bias_left]
 rect metal4 [expr {$line_right - 0.75}] [expr {$vbp_from - $half_line}] [expr {$jog + $half_line}] [expr {$vbp_from + $half_line}]
 rect metal4 [expr {$jog - $half_line}] [expr {min($vbp_from, $vbp_to) - $half_line}] \
@@ -194,7 +214,7 @@ via3 $rfout_left $rfout_low $rfout_right $rfout_high
 lassign $core_pin(vdd) drop_left drop_low drop_right drop_high
 lassign $core_pin(vdd_follower) - follower_low follower_right follower_high
 set tie_left [expr {$drop_right + $tie_clear}]
-set tie_right [expr {$bias_left - 0.8}]
+set tie_right [expr {$bias_left - 1.4}]   ;# metal3 1.34 um clear of the bias's MIM
 if {$follower_right < $tie_left + 2.0} {error "the core's vdd_follower pin does not reach the tie"}
 if {$slot_low < $follower_high || $slot_high > $drop_low} {error "vbp crosses the tie outside its plain part"}
 set vdd_pieces [list \
@@ -250,18 +270,18 @@ carry "top vss tab to the bias" $bias_current m3 $vss_width(bias)
 carry "top rfout to the mixer" 0.5 m4 [expr {$rfout_right - $rfout_left}]
 carry "top rfout to the mixer" 0.5 via3 [via3_cuts [expr {$rfout_right - $rfout_left}] [expr {$rfout_high - $rfout_low}]]
 
-# pins, in the schematic's order; ibias and pd come out at the bias's right edge, or drop
-# through the vss bus from its bottom edge
+# pins, in the schematic's order; ibias and pd come out at the bias's right edge on their
+# own layer, or drop on metal4 over the vss bus from its bottom edge
 top_pin rfin metal2 1 signal input $rfin_left $floor $rfin_right [expr {$floor + 1.0}]
 top_pin rfout metal4 2 signal output $rfout_left [expr {$ceiling - 1.0}] $rfout_right $ceiling
 foreach name {ibias pd} index {3 4} {
     lassign $bias_pin($name) x1 y1 x2 y2
     switch [side $bias_pin($name) $bias_area {right bottom} "the bias's $name pin"] {
-        right {top_pin $name metal3 $index signal input $x1 $y1 $bias_right $y2}
+        right {top_pin $name $bias_layer($name) $index signal input $x1 $y1 $bias_right $y2}
         bottom {
             if {$x1 < $vbsf_to + 2.0} {error "the bias's $name pin lies left of the vbsf route"}
             rect metal4 $x1 $y1 $x2 $y2
-            via3 $x1 $y1 $x2 $y2
+            if {$bias_layer($name) eq "metal3"} {via3 $x1 $y1 $x2 $y2}
             rect metal4 $x1 $floor $x2 $y1
             top_pin $name metal4 $index signal input $x1 $floor $x2 [expr {$floor + 1.0}]
             if {$name eq "ibias"} {

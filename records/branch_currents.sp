@@ -24,8 +24,8 @@ xmatch pad vx vbp vdd_match 0 krenca_match
 xaux pad rfout vbp vdd_aux 0 krenca_aux
 xfollower vx rfout vbsf vdd_follower 0 krenca_follower
 xbias ibias pd vbp vbsf vdd_bias 0 krenca_bias
-cw_vbp vbp 0 6f
-cw_vbsf vbsf 0 6f
+cw_vbp vbp 0 5.0f
+cw_vbsf vbsf 0 19.7f
 
 cmixer rfout 0 150f
 rmixer rfout 0 2k noisy=0

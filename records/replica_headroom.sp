@@ -14,8 +14,8 @@ cpad pad 0 150f
 
 xcore pad rfout vx vbp vbsf vdd vdd_follower 0 krenca_core
 xbias ibias pd vbp vbsf vdd 0 krenca_bias
-cw_vbp vbp 0 6f
-cw_vbsf vbsf 0 6f
+cw_vbp vbp 0 5.0f
+cw_vbsf vbsf 0 19.7f
 
 * one MPR1 unit twin at the same gate, source and drain voltages, whose drain is held by
 * a copy of vbsf so that it loads nothing; ngspice cannot name a device inside XMPR1[0]

@@ -8,6 +8,6 @@
 .subckt krenca_lna rfin rfout ibias pd vdd vss
 xcore rfin rfout vx vbp vbsf vdd vdd vss krenca_core
 xbias ibias pd vbp vbsf vdd vss krenca_bias
-cw_vbp vbp vss 5.4f
-cw_vbsf vbsf vss 19.6f
+cw_vbp vbp vss 5.0f
+cw_vbsf vbsf vss 19.7f
 .ends krenca_lna
