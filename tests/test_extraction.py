@@ -204,3 +204,37 @@ def test_drawn_core_gate_resistance_matches_hand_figures():
     assert parallel_gate_resistance(text, inputs, {"rfout", "rfout_m2_drain"}) == pytest.approx(FINGER / 70, rel=0.1)
     follower_drains = {"vdd_follower", "vdd_follower_m3_drain"}
     assert parallel_gate_resistance(text, {"xfollower_g3"}, follower_drains) == pytest.approx(FINGER / 14, rel=0.1)
+
+
+def test_drawn_islands_get_their_junctions():
+    """The real netlists of both drawn blocks: M3's island on rfout and MR1's on rep."""
+    for cell, body in (("krenca_core", "rfout"), ("krenca_bias", "rep")):
+        extracted = os.path.join(ROOT, "build", "extracted", f"{cell}.spice")
+        budget = extraction.read_budget(os.path.join(ROOT, "build", "layout", f"{cell}.budget"))
+        with open(extracted) as handle:
+            text = extraction.generate(handle.read(), budget, cell)
+        [island] = budget.islands
+        [junction] = elements(text, "cjunction").values()
+        assert junction[1:3] == [body, "vdd"] == [island.body, island.well]
+        # the kit's junction of the drawn island at 1.05 V, less Magic's 120 aF/um2
+        area = island.area * 1e-12 * (1 + 1.05 / 0.58758) ** -0.33982
+        perimeter = island.perimeter * 1e-6 * 3.743e-10 / 3.824e-4 * (1 + 1.05 / 0.5348) ** -0.23357
+        assert value(junction) == pytest.approx((area + perimeter) * 3.824e-4 - island.area * 120e-18, rel=1e-3)
+        assert value(junction) > 0
+
+
+def test_drawn_bias_devices_get_gate_resistors_and_straps():
+    extracted = os.path.join(ROOT, "build", "extracted", "krenca_bias.spice")
+    budget = extraction.read_budget(os.path.join(ROOT, "build", "layout", "krenca_bias.budget"))
+    with open(extracted) as handle:
+        text = extraction.generate(handle.read(), budget, "krenca_bias")
+    devices = [fields for fields in elements(text, "X").values() if "fet_" in fields[5]]
+    assert len(elements(text, "rgate")) == len(devices) > 100
+    straps = {fields[0]: fields[2] for fields in elements(text, "rstrap").values()}
+    assert straps == {"rstrap_mr0_source": "vss", "rstrap_mr1_source": "rep", "rstrap_mpd_source": "vdd"}
+    # the mirror units of L 2 um: 5 um of poly over 12 x 2 um, and one licon a head
+    mirror = 48.2 * 5 / (12 * 2) + 145.28 / (2 * 5)
+    for fields in elements(text, "rgate").values():
+        owner = [line for line in devices if line[2] == fields[2]][0]
+        if owner[5] == "sky130_fd_pr__nfet_01v8" and "l=2" in owner:
+            assert value(fields) == pytest.approx(mirror, rel=1e-3)
