@@ -32,44 +32,44 @@ fails.
      - 1.0 GHz (%)
      - 1.5 GHz (%)
    * - M1, matching device
-     - 0.47
-     - 1.90
-     - 3.66
+     - 0.50
+     - 1.94
+     - 3.71
    * - M2, auxiliary device
-     - 49.43
-     - 48.55
-     - 47.33
+     - 49.53
+     - 48.64
+     - 47.40
    * - M3, follower
-     - 10.13
-     - 9.95
-     - 9.70
+     - 10.19
+     - 10.00
+     - 9.75
    * - MP1, matching stage's load
      - 0.06
-     - 0.22
-     - 0.42
+     - 0.23
+     - 0.43
    * - MP2, auxiliary stage's load
-     - 4.81
+     - 4.82
      - 4.66
      - 4.54
    * - RF, feedback resistor
-     - 25.08
-     - 25.17
-     - 25.11
+     - 24.98
+     - 25.07
+     - 25.01
    * - RB, follower's bias resistor
      - 0.16
      - 0.01
      - 0.00
    * - gate resistors of M1
-     - 0.05
-     - 0.14
+     - 0.06
+     - 0.15
      - 0.26
    * - gate resistors of M2
-     - 7.21
-     - 6.94
-     - 6.57
+     - 7.13
+     - 6.86
+     - 6.49
    * - gate resistors of M3
-     - 1.45
      - 1.44
+     - 1.43
      - 1.42
    * - gate resistors of MP1 and MP2
      - 0.20
@@ -80,9 +80,9 @@ fails.
      - 0.79
      - 0.79
    * - bias network (krenca_bias)
-     - 0.15
+     - 0.13
      - 0.01
-     - 0.01
+     - 0.00
    * - other
      - 0.00
      - 0.00
@@ -92,9 +92,9 @@ fails.
      - 100.00
      - 100.00
    * - Noise figure (dB)
-     - 2.94
-     - 2.98
-     - 3.03
+     - 2.96
+     - 2.99
+     - 3.05
 
-Other holds 33 noise sources that fit no family. At 1.0 GHz the largest are rpd (2.8e-10
-%), xdut.xcore.x37 (3e-30 %), xdut.xcore.x130 (7.9e-31 %).
+Other holds 33 noise sources that fit no family. At 1.0 GHz the largest are rpd (4.2e-07
+%), xdut.xcore.x37 (2.3e-30 %), xdut.xcore.x178 (2.2e-30 %).
