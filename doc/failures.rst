@@ -550,9 +550,10 @@ The bias diode's noise (R4) is filtered below 0.1 %.
 Crossings record
 ----------------
 
-``make crossings`` (records/krenca_crossings.toml), run again on the sizing kept
-(F12), on the extracted core with the bias network's schematic: ac, tran and startup
-at the crossings of the specification's ranges. Every row held:
+``make crossings`` (records/krenca_crossings.toml), run on both drawn blocks (the
+project's extractions of the core and of the bias network, after two licons on every
+gate head of the core and the vin buses on metal4): ac, tran and startup at the
+crossings of the specification's ranges. Every row held:
 
 .. list-table::
    :header-rows: 1
@@ -567,40 +568,40 @@ at the crossings of the specification's ranges. Every row held:
      - idd_pd_ua
      - rfout_peak_v
    * - ss, 1.7 V, -40 C, res and cap low
-     - 15.68
-     - -11.70
-     - 15.84
-     - 12.50
-     - 0.795
-     - 649
+     - 15.64
+     - -11.50
+     - 15.81
+     - 12.23
+     - 0.796
+     - 662
      - 0.0003
      - 1.65
-   * - ff, 1.7 V, 85 C, res and cap low (now the locked corner ff_hot)
-     - 14.10
-     - -12.26
-     - 14.25
-     - 13.41
-     - 0.694
-     - 614
-     - 4.79
+   * - ff, 1.7 V, 85 C, res and cap low (also the locked corner ff_hot)
+     - 14.09
+     - -11.95
+     - 14.24
+     - 13.15
+     - 0.692
+     - 627
+     - 4.80
      - 1.58
    * - ss, 1.8 V, 27 C, res and cap low
-     - 15.31
-     - -12.19
-     - 15.49
-     - 13.00
-     - 0.787
-     - 660
+     - 15.27
+     - -11.94
+     - 15.45
+     - 12.76
+     - 0.788
+     - 672
      - 0.0018
      - 1.74
    * - ff, 1.8 V, 27 C, res and cap high
-     - 15.33
-     - -12.27
-     - 15.52
-     - 13.67
-     - 0.711
-     - 822
-     - 0.24
+     - 15.32
+     - -11.87
+     - 15.50
+     - 13.38
+     - 0.708
+     - 843
+     - 0.25
      - 1.70
 
 Fast and hot at the low supply stays the tightest case: 1.1 dB of gain margin, and
