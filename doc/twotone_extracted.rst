@@ -27,47 +27,47 @@ compressed fundamental below its gain at -45 dBm, so a negative fall is a rise i
      - IIP3 (dBm)
      - Gain fall (dB)
    * - -45
-     - -46.21
-     - -46.30
-     - -136.84
-     - -137.49
-     - 0.31
+     - -46.23
+     - -46.31
+     - -136.43
+     - -137.10
+     - 0.10
      - 0.00
    * - -40
-     - -41.21
-     - -41.30
-     - -121.99
-     - -122.45
-     - 0.39
+     - -41.22
+     - -41.31
+     - -121.58
+     - -122.05
+     - 0.18
      - 0.00
    * - -35
-     - -36.21
-     - -36.29
-     - -106.98
-     - -107.33
-     - 0.39
+     - -36.22
+     - -36.31
+     - -106.56
+     - -106.92
+     - 0.17
      - -0.01
    * - -30
-     - -31.19
-     - -31.28
-     - -91.70
-     - -91.98
-     - 0.25
+     - -31.21
+     - -31.29
+     - -91.27
+     - -91.57
+     - 0.03
      - -0.02
    * - -25
-     - -26.14
-     - -26.23
-     - -75.74
-     - -76.00
-     - -0.20
-     - -0.06
+     - -26.16
+     - -26.25
+     - -75.28
+     - -75.56
+     - -0.44
+     - -0.07
    * - -20
      - -20.98
      - -21.08
-     - -59.34
-     - -59.58
-     - -0.82
-     - -0.22
+     - -58.86
+     - -59.12
+     - -1.06
+     - -0.23
 
 Compression
 -----------
@@ -81,7 +81,7 @@ IM3 slope
 The slope is the rise of an IM3 line per dB of input between adjacent levels, 3 where
 the cubic law holds. Finding R1 of the design review expects the law to end near -24 dBm
 per tone, where the follower cuts off on the envelope peaks. At -45 dBm the IM3 lines
-stand 15.0 dB above the record's floor.
+stand 16.8 dB above the record's floor.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +99,8 @@ stand 15.0 dB above the record's floor.
      - 3.06
      - 3.07
    * - -30 to -25
-     - 3.19
+     - 3.20
      - 3.20
    * - -25 to -20
      - 3.28
-     - 3.28
+     - 3.29
