@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlist layout extract layout-plot characterise test unit model-check signoff clean noise-contributions \
-  crossings twotone-extracted model-records datasheet
+  crossings twotone-extracted compression-extracted model-records datasheet
 
 all: netlist extract characterise
 
@@ -115,6 +115,35 @@ twotone-extracted:
 	python3 -m krenca.sweep page doc/twotone_extracted.rst $(TWOTONE_RUN) --failure "$$failure" $${log:+--log $$log}; \
 	echo "wrote doc/twotone_extracted.rst"; \
 	test -z "$$failure"
+
+# the single-tone record at tt and at ss_hot, which had the least compression point when the record
+# ran once at the five corners (-7.7 dBm, against -6.8 at ss_cold, -5.4 at tt, -5.2 at ff_hot and
+# -3.1 at ff_cold). both corners run at once, and the page is written whatever fails
+COMPRESSION_CORNERS := tt ss_hot
+COMPRESSION_OUT := build/compression_extracted
+
+compression-extracted:
+	@mkdir -p build doc
+	@failure=; \
+	$(MAKE) extract || failure="make extract exited with status $$?, so the record was not run"; \
+	for corner in $(COMPRESSION_CORNERS); do \
+	  rm -f $(COMPRESSION_OUT).$$corner.status $(COMPRESSION_OUT).$$corner.log; \
+	  if [ -z "$$failure" ]; then \
+	    { signoff sim records/krenca_extracted_records.toml compression --corner $$corner \
+	        --out $(COMPRESSION_OUT)/$$corner > $(COMPRESSION_OUT).$$corner.log 2>&1; \
+	      echo $$? > $(COMPRESSION_OUT).$$corner.status; } & \
+	  fi; \
+	done; \
+	wait; \
+	runs=; \
+	for corner in $(COMPRESSION_CORNERS); do \
+	  if [ -f $(COMPRESSION_OUT).$$corner.log ]; then cat $(COMPRESSION_OUT).$$corner.log; fi; \
+	  runs="$$runs --run $$corner $(COMPRESSION_OUT)/$$corner/spec/compression/$$corner $(COMPRESSION_OUT).$$corner.log"; \
+	  runs="$$runs $$(cat $(COMPRESSION_OUT).$$corner.status 2>/dev/null || echo -)"; \
+	done; \
+	python3 -m krenca.compression page doc/compression_extracted.rst --failure "$$failure" $$runs; status=$$?; \
+	echo "wrote doc/compression_extracted.rst"; \
+	test -z "$$failure" && test $$status -eq 0
 
 # the model's two-tone record beside the extracted one; the page is written whatever fails
 MODEL_RUN := build/model_records/spec/model/tt

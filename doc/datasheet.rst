@@ -188,12 +188,20 @@ The iip3 row is taken from tones at 1.0 and 1.1 GHz at -45 dBm per tone. Longer 
 are kept as make targets. ``make twotone-extracted`` sweeps the extracted core at tt from
 -45 to -20 dBm per tone (doc/twotone_extracted.rst): IIP3 reads 0.31 dBm at -45 dBm and
 -0.82 dBm at -20 dBm, and the IM3 slope grows from 3.0 to 3.28 above -30 dBm. The gain
-rises 0.22 dB up to -20 dBm, so the record has no 1 dB compression point.
+rises 0.22 dB up to -20 dBm, where that record ends short of 1 dB of compression.
+``make compression-extracted`` steps a single 1 GHz tone from -30 to 0 dBm on the
+extracted core with the bias schematic, at tt and at ss_hot (Compression of the
+extracted core). The gain first expands, by up to 0.40 dB at -12 dBm at tt and 0.01 dB
+at ss_hot, and then compresses. The input 1 dB compression point is -5.4 dBm at tt and
+-7.7 dBm at ss_hot, the least of the five corners. The same record run at the other
+corners (``signoff sim records/krenca_extracted_records.toml compression``) gave
+-6.8 dBm at ss_cold, -5.2 dBm at ff_hot and -3.1 dBm at ff_cold, where the expansion is
+largest, 1.00 dB at -10 dBm.
 ``make model-records`` runs the same sweep on the model up to 0 dBm
 (doc/twotone_model.rst). Its IM3 line lies within 0.2 dB of the extracted record up to
 -30 dBm and 2.5 dB under it at -20 dBm, where the transistors' higher-order terms show.
-The model's cubic term is positive at every corner, so it has no compression point
-either, and its figures above -20 dBm describe the model alone.
+The model's cubic term is positive at every corner, so the model has no compression
+point, and its figures above -20 dBm describe the model alone.
 
 .. figure:: plots/krenca_twotone.png
 

@@ -14,6 +14,7 @@ from krenca.twotone import LOWER_TONE, UPPER_TONE, WINDOW, floor_amplitude, inte
 LEVELS_DBM = (-45.0, -40.0, -35.0, -30.0, -25.0, -20.0)
 LOAD_OHMS = 2000.0
 COMPRESSION_DB = 1.0
+COMPRESSION_TITLE = "Compression of the extracted core"
 LINE_NAMES = ("1000m", "1100m", "900m", "1200m")
 LOG_LINES = 20
 
@@ -120,14 +121,14 @@ def main():
         figure("p1db_input_dbm", point)
 
 
-def run_conditions(folder):
+def run_conditions(folder, default="tt"):
     """The corner line that signoff writes at the head of the run's deck, such as 'tt, 1.8 V, 27 C'."""
     try:
         with open(os.path.join(folder, "run.sp")) as handle:
             found = re.match(r"\*\s*run at (.+)", handle.readline())
     except OSError:
         found = None
-    return found[1].strip() if found else "tt"
+    return found[1].strip() if found else default
 
 
 def log_tail(path):
@@ -168,7 +169,9 @@ def result_lines(results, margin):
     point = compression_point(inputs, falls)
     if point is None:
         verdict = (f"The gain of the fundamentals does not fall by {COMPRESSION_DB:g} dB up to {inputs[-1]:.0f} dBm "
-                   "per tone, so no 1 dB compression point is given.")
+                   "per tone, the highest level of this record, so its 1 dB compression point lies above the "
+                   f"record's range. The record \"{COMPRESSION_TITLE}\" (make compression-extracted) steps a single "
+                   "tone to 0 dBm and gives the input 1 dB compression point.")
     else:
         verdict = (f"The 1 dB compression point is {point:.1f} dBm per tone. There the gain of the more compressed "
                    f"fundamental has fallen 1 dB below its gain at {inputs[0]:.0f} dBm, interpolated linearly "
@@ -193,8 +196,8 @@ def result_lines(results, margin):
     ]
 
 
-def failure_lines(failure, log):
-    lines = [*heading("Failure", "-"), *paragraph(f"The run failed: {failure}. No figures are given.")]
+def failure_lines(failure, log, mark="-"):
+    lines = [*heading("Failure", mark), *paragraph(f"The run failed: {failure}. No figures are given.")]
     tail = log_tail(log)
     if tail:
         lines += [f"The last lines of {log}:", "", "::", "", *(f"   {line}" for line in tail), ""]

@@ -210,5 +210,7 @@ def test_page_command_of_a_run(tmp_path):
     page = tmp_path / "page.rst"
     sweep.page_command([str(page), str(tmp_path), "--failure", ""])
     prose = " ".join(page.read_text().split())
-    assert "no 1 dB compression point is given" in prose
+    assert "does not fall by 1 dB up to -20 dBm per tone, the highest level of this record" in prose
+    assert 'The record "Compression of the extracted core" (make compression-extracted)' in prose
+    assert "no 1 dB compression point" not in prose
     assert "failed" not in prose

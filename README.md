@@ -162,6 +162,7 @@ configuration in signoff/, prints each one's wall time and then signoff/pending.
 | `make layout-plot` | the layout picture of this page |
 | `make model-check` | the model's self-checking bench in Icarus (part of `make test`) |
 | `make twotone-extracted` | two-tone record on the extracted core at tt, -45 to -20 dBm (doc/twotone_extracted.rst) |
+| `make compression-extracted` | single-tone compression record on the extracted core at tt and ss_hot, -30 to 0 dBm (doc/compression_extracted.rst) |
 | `make model-records` | two-tone and single-tone sweep of the model at tt, -45 to 0 dBm, beside the extracted record (doc/twotone_model.rst) |
 | `make datasheet` | the datasheet's plots and row table from the last whole run and both records |
 | `make noise-contributions` | largest noise contributions at 0.3 and 1.5 GHz (record) |
@@ -188,5 +189,5 @@ the missed stretch goal nf_1g_typical, which gates nothing.
 | krenca/ | measurements run as the benches' post scripts (noise figure, IIP3, K and mu, settling), the model bench, the extraction generator, the records' pages and the datasheet's plots |
 | tests/ | unit tests of the measurements, cases in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | krenca.toml (every locked row), krenca_core.toml (the drawn core's DRC, LVS and own row), the locked limits and the pending list |
-| records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone) |
-| doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone records |
+| records/ | records run once outside CI (unit noise, noise contributions, replica headroom, crossings, extracted two-tone, extracted compression) |
+| doc/ | the datasheet with its plots and row table, design review table, design failures with their records, the two-tone and compression records |
