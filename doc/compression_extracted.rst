@@ -29,13 +29,13 @@ to rfout, as the gain row gives it, is listed beside it.
      - Largest expansion
      - Input P1dB (dBm)
    * - tt
-     - -1.22
-     - +0.40 dB at -12 dBm
-     - -5.4
+     - -1.23
+     - +0.45 dB at -12 dBm
+     - -5.3
    * - ss_hot
-     - -0.55
-     - +0.01 dB at -18 dBm
-     - -7.7
+     - -0.57
+     - +0.03 dB at -16 dBm
+     - -7.6
 
 Settling
 --------
@@ -53,7 +53,7 @@ Levels at tt
 Run at tt, 1.8 V, 27 C, in build/compression_extracted/tt/spec/compression/tt (log
 build/compression_extracted.tt.log).
 
-The gain expands by up to 0.40 dB, at -12 dBm. The input 1 dB compression point is -5.4
+The gain expands by up to 0.45 dB, at -12 dBm. The input 1 dB compression point is -5.3
 dBm.
 
 .. list-table::
@@ -66,101 +66,101 @@ dBm.
      - Pad to rfout (dB)
      - Settling (dB)
    * - -30
-     - -31.24
-     - -1.22
+     - -31.26
+     - -1.23
      - +0.00
-     - 15.63
+     - 15.60
      - +0.000
    * - -28
-     - -29.24
-     - -1.21
+     - -29.25
+     - -1.23
      - +0.00
-     - 15.63
+     - 15.60
      - +0.000
    * - -26
-     - -27.23
-     - -1.21
+     - -27.25
+     - -1.22
      - +0.01
-     - 15.63
+     - 15.61
      - +0.000
    * - -24
-     - -25.22
-     - -1.20
+     - -25.23
+     - -1.21
      - +0.02
-     - 15.64
+     - 15.62
      - +0.000
    * - -22
-     - -23.21
-     - -1.18
+     - -23.22
+     - -1.19
      - +0.04
-     - 15.65
-     - +0.000
+     - 15.63
+     - +0.001
    * - -20
      - -21.18
-     - -1.15
-     - +0.06
-     - 15.68
-     - +0.000
-   * - -18
-     - -19.14
-     - -1.11
-     - +0.11
-     - 15.71
-     - +0.000
-   * - -16
-     - -17.06
-     - -1.03
-     - +0.18
-     - 15.78
-     - +0.001
-   * - -14
-     - -14.94
-     - -0.92
-     - +0.30
-     - 15.88
-     - +0.002
-   * - -12
-     - -12.84
-     - -0.81
-     - +0.40
-     - 15.96
-     - +0.006
-   * - -10
-     - -10.86
-     - -0.84
-     - +0.38
-     - 15.82
-     - +0.006
-   * - -8
-     - -9.18
      - -1.16
-     - +0.06
-     - 15.27
+     - +0.07
+     - 15.66
+     - +0.001
+   * - -18
+     - -19.13
+     - -1.11
+     - +0.12
+     - 15.71
+     - +0.002
+   * - -16
+     - -17.04
+     - -1.02
+     - +0.21
+     - 15.78
+     - +0.003
+   * - -14
+     - -14.91
+     - -0.89
+     - +0.34
+     - 15.90
+     - +0.005
+   * - -12
+     - -12.81
+     - -0.78
+     - +0.45
+     - 15.97
+     - +0.007
+   * - -10
+     - -10.84
+     - -0.81
+     - +0.42
+     - 15.83
+     - +0.004
+   * - -8
+     - -9.17
+     - -1.14
+     - +0.09
+     - 15.28
      - +0.004
    * - -6
-     - -7.89
-     - -1.87
-     - -0.65
-     - 14.15
+     - -7.88
+     - -1.86
+     - -0.63
+     - 14.14
      - +0.004
    * - -4
      - -7.02
      - -2.99
-     - -1.78
-     - 12.40
+     - -1.76
+     - 12.35
      - +0.001
    * - -2
-     - -6.50
-     - -4.49
-     - -3.27
-     - 10.16
-     - +0.000
+     - -6.53
+     - -4.51
+     - -3.28
+     - 10.06
+     - -0.001
    * - 0
-     - -6.24
-     - -6.22
-     - -5.01
-     - 7.71
-     - -0.004
+     - -6.28
+     - -6.26
+     - -5.04
+     - 7.59
+     - -0.006
 
 Levels at ss_hot
 ----------------
@@ -169,7 +169,7 @@ Run at ss, 1.7 V, 85 C, res high, cap high, in
 build/compression_extracted/ss_hot/spec/compression/ss_hot (log
 build/compression_extracted.ss_hot.log).
 
-The gain expands by up to 0.01 dB, at -18 dBm. The input 1 dB compression point is -7.7
+The gain expands by up to 0.03 dB, at -16 dBm. The input 1 dB compression point is -7.6
 dBm.
 
 .. list-table::
@@ -182,98 +182,98 @@ dBm.
      - Pad to rfout (dB)
      - Settling (dB)
    * - -30
-     - -30.58
-     - -0.55
+     - -30.60
+     - -0.57
      - +0.00
-     - 15.72
+     - 15.70
      - +0.000
    * - -28
-     - -28.58
-     - -0.55
+     - -28.60
+     - -0.57
      - +0.00
-     - 15.72
+     - 15.70
      - +0.000
    * - -26
-     - -26.58
-     - -0.55
+     - -26.59
+     - -0.57
      - +0.00
-     - 15.72
+     - 15.70
      - +0.000
    * - -24
-     - -24.58
-     - -0.55
-     - +0.00
-     - 15.72
+     - -24.59
+     - -0.57
+     - +0.01
+     - 15.70
      - +0.000
    * - -22
-     - -22.57
-     - -0.55
+     - -22.59
+     - -0.56
      - +0.01
-     - 15.71
+     - 15.70
      - +0.000
    * - -20
-     - -20.57
-     - -0.54
-     - +0.01
-     - 15.71
+     - -20.58
+     - -0.55
+     - +0.02
+     - 15.70
      - +0.000
    * - -18
      - -18.57
-     - -0.54
-     - +0.01
-     - 15.70
-     - -0.001
+     - -0.55
+     - +0.02
+     - 15.69
+     - +0.001
    * - -16
      - -16.57
      - -0.54
-     - +0.01
+     - +0.03
      - 15.67
-     - -0.001
+     - +0.001
    * - -14
-     - -14.59
-     - -0.56
-     - -0.01
-     - 15.62
-     - +0.002
+     - -14.58
+     - -0.55
+     - +0.02
+     - 15.61
+     - +0.001
    * - -12
-     - -12.67
+     - -12.66
      - -0.64
-     - -0.09
+     - -0.06
      - 15.45
-     - +0.002
+     - +0.000
    * - -10
-     - -10.91
-     - -0.88
-     - -0.32
+     - -10.90
+     - -0.87
+     - -0.30
      - 15.06
-     - +0.004
+     - +0.003
    * - -8
      - -9.43
-     - -1.41
-     - -0.85
+     - -1.40
+     - -0.83
      - 14.27
-     - +0.003
+     - +0.002
    * - -6
-     - -8.33
+     - -8.32
      - -2.30
-     - -1.74
-     - 12.96
-     - +0.000
+     - -1.73
+     - 12.95
+     - +0.001
    * - -4
-     - -7.57
-     - -3.54
-     - -2.99
-     - 11.13
-     - +0.000
+     - -7.58
+     - -3.55
+     - -2.98
+     - 11.11
+     - +0.001
    * - -2
-     - -7.11
-     - -5.09
+     - -7.13
+     - -5.11
      - -4.54
-     - 8.97
-     - -0.001
+     - 8.92
+     - -0.002
    * - 0
-     - -6.83
-     - -6.83
-     - -6.28
-     - 6.65
+     - -6.87
+     - -6.86
+     - -6.29
+     - 6.59
      - -0.005

@@ -72,8 +72,10 @@ compressed fundamental below its gain at -45 dBm, so a negative fall is a rise i
 Compression
 -----------
 
-The gain of the fundamentals does not fall by 1 dB up to -20 dBm per tone, so no 1 dB
-compression point is given.
+The gain of the fundamentals does not fall by 1 dB up to -20 dBm per tone, the highest
+level of this record, so its 1 dB compression point lies above the record's range. The
+record "Compression of the extracted core" (make compression-extracted) steps a single
+tone to 0 dBm and gives the input 1 dB compression point.
 
 IM3 slope
 ---------
