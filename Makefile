@@ -57,6 +57,7 @@ extract: netlist layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_core.gds doc/plots/krenca_core_layout.png
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_bias.gds doc/plots/krenca_bias_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/krenca_lna.gds doc/plots/krenca_lna_layout.png
 
 characterise: netlist extract
 	@for bench in ac noise twotone stability tran startup model; do \

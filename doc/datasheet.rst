@@ -6,7 +6,7 @@ front of a multi-band receiver chip. It uses active noise cancellation (Bruccole
 shunt-feedback common-source stage matches the 50 ohm source, an auxiliary
 common-source stage senses the same input, and a source follower adds the two paths, so
 the matching device's channel noise cancels at the output while its signal adds. It
-draws 13.3 mA from 1.8 V and needs no trim.
+draws 13.1 mA from 1.8 V and needs no trim.
 
 Block diagram
 -------------
@@ -30,104 +30,56 @@ coupling capacitor CC and the gate resistor RB. Every NMOS unit is nfet_01v8_lvt
 L 0.15 um and W 10 um in two fingers, so gm2/gm3 = 1 + RF/Rs = 5 is set by the unit
 counts. krenca_bias mirrors ibias into vbp through an RC filter and into a replica
 stack that holds vbsf at two gate-source voltages, so that rfout sits near M1's gate
-voltage. The three core leaves are drawn as one cell, krenca_core; krenca_bias is a
-schematic.
+voltage. The three core leaves are drawn as one cell, krenca_core, the bias network as
+krenca_bias, and the top cell krenca_lna places both with the wires between them.
 
 Pins
 ----
+
+krenca_lna is 244.7 x 59.5 um. Places are measured from its lower left corner, and its
+LEF abstract is written by ``make layout`` (build/layout/krenca_lna.lef).
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
+     - Layer and place
      - Function
    * - rfin
      - input
+     - metal2, bottom edge, x 37.78 to 39.78 um
      - RF input from the pad, dc level set by the shunt feedback (dc-block it off chip)
    * - rfout
      - output
-     - RF output to the mixer, 0.69 to 0.79 V dc over the corners (0.75 V at tt)
+     - metal4, top edge, x 68.07 to 69.72 um
+     - RF output to the mixer, 0.69 to 0.80 V dc over the corners (0.75 V at tt)
    * - ibias
      - input
+     - metal4, right edge, y 8.8 to 17.8 um
      - bias reference, 100 uA into the pin
    * - pd
      - input
+     - metal4, bottom edge, x 130.22 to 131.22 um
      - power-down, high is off (1.8 V CMOS level)
    * - vdd
      - supply
+     - metal3, top edge, 4 um bus from x 92.90 um to the right edge
      - 1.7 to 1.9 V
    * - vss
      - supply
+     - metal3, bottom edge, 4 um bus over the whole width
      - ground
-
-Operating conditions
---------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Value
-   * - Supply
-     - 1.7 to 1.9 V
-   * - Temperature
-     - -40 to 85 C
-   * - Band
-     - 0.3 to 1.5 GHz
-   * - Source
-     - 50 ohm through a 1 nF dc block and a 150 fF pad
-   * - Load
-     - mixer input of 150 fF in parallel with 2 kohm
-   * - Bias
-     - 100 uA into ibias
-
-The figures hold at five corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Process
-     - Supply (V)
-     - Temperature (C)
-     - Resistors and capacitors
-   * - tt
-     - tt
-     - 1.8
-     - 27
-     - typical
-   * - ss_hot
-     - ss
-     - 1.7
-     - 85
-     - high
-   * - ss_cold
-     - ss
-     - 1.7
-     - -40
-     - high
-   * - ff_cold
-     - ff
-     - 1.9
-     - -40
-     - low
-   * - ff_hot
-     - ff
-     - 1.7
-     - 85
-     - low
 
 Electrical characteristics
 --------------------------
 
 The table below is written by ``make datasheet`` from the whole run
 ``signoff run signoff/krenca.toml`` (``make signoff``, run folder
-build/signoff/krenca/). In that run the core is the project's extraction of its drawn
-layout (Magic's capacitance, with each finger's gate resistance, the strap resistance
-budgets and the follower's well junction) and krenca_bias is its schematic with the
-wire loads between the two. signoff words the status of every row "on the schematic"
-because of that bias schematic. Least, typical (tt) and worst are taken over the five
+build/signoff/krenca/). In that run the core and the bias network are each the
+project's extraction of its drawn layout (Magic's capacitance, with each finger's gate
+resistance, the strap resistance budgets and each deep n-well island's junction), with
+the top cell's extracted wiring capacitance of vbp and vbsf between them. Least, typical (tt) and worst are taken over the five
 corners, and over the 30 samples of the fixed-seed mismatch run for nf_mismatch and
 cancellation_mismatch. cancellation_mismatch has no limit, and its worst is the higher
 end of the mean plus or minus 3 sigma, because a higher residual leaves more of M1's
@@ -147,58 +99,59 @@ The same run prints these figures beside the rows:
      - tt
      - Greatest
    * - Follower current I3 (mA)
-     - 1.78 (ss_cold)
-     - 1.97
-     - 2.12 (ff_cold)
+     - 1.77 (ss_cold)
+     - 1.94
+     - 2.07 (ff_cold)
    * - rfout dc level (V)
-     - 0.694 (ff_hot)
-     - 0.750
-     - 0.795 (ss_cold)
+     - 0.692 (ff_hot)
+     - 0.749
+     - 0.796 (ss_cold)
    * - IM3 slope from -45 to -35 dBm (dB/dB)
-     - 2.95 (ss_hot)
+     - 2.96 (ss_hot)
      - 2.99 to 3.02
      - 3.03 (ff_cold)
    * - Two-tone floor under the weaker IM3 line (dB)
-     - 11.5 (ss_hot)
-     - 15.0
-     - 18.5 (ff_cold)
+     - 9.4 (ss_hot)
+     - 16.8
+     - 18.7 (ff_cold)
    * - Supply current in the transient (mA)
-     - 12.50 (ss_cold)
-     - 13.33
-     - 13.92 (ff_cold)
+     - 12.23 (ss_cold)
+     - 13.06
+     - 13.58 (ff_cold)
 
 .. figure:: plots/krenca_gain.png
 
-   Gain from the pad to rfout at the five corners (extracted core, bias schematic).
+   Gain from the pad to rfout at the five corners (both blocks extracted).
 
 .. figure:: plots/krenca_s11.png
 
-   Input reflection at the pad at the five corners (extracted core, bias schematic).
+   Input reflection at the pad at the five corners (both blocks extracted).
 
 .. figure:: plots/krenca_nf.png
 
-   Noise figure from .noise at the five corners (extracted core, bias schematic).
+   Noise figure from .noise at the five corners (both blocks extracted).
 
 .. figure:: plots/krenca_stability.png
 
-   Rollett K and Edwards-Sinsky mu with 50 ohm ports (extracted core, bias schematic).
+   Rollett K and Edwards-Sinsky mu with 50 ohm ports (both blocks extracted).
 
 Linearity
 ---------
 
 The iip3 row is taken from tones at 1.0 and 1.1 GHz at -45 dBm per tone. Longer records
 are kept as make targets. ``make twotone-extracted`` sweeps the extracted core at tt from
--45 to -20 dBm per tone (doc/twotone_extracted.rst): IIP3 reads 0.31 dBm at -45 dBm and
--0.82 dBm at -20 dBm, and the IM3 slope grows from 3.0 to 3.28 above -30 dBm. The gain
-rises 0.22 dB up to -20 dBm, where that record ends short of 1 dB of compression.
-``make compression-extracted`` steps a single 1 GHz tone from -30 to 0 dBm on the
-extracted core with the bias schematic, at tt and at ss_hot (Compression of the
-extracted core). The gain first expands, by up to 0.40 dB at -12 dBm at tt and 0.01 dB
-at ss_hot, and then compresses. The input 1 dB compression point is -5.4 dBm at tt and
--7.7 dBm at ss_hot, the least of the five corners. The same record run at the other
-corners (``signoff sim records/krenca_extracted_records.toml compression``) gave
--6.8 dBm at ss_cold, -5.2 dBm at ff_hot and -3.1 dBm at ff_cold, where the expansion is
-largest, 1.00 dB at -10 dBm.
+-45 to -20 dBm per tone (doc/twotone_extracted.rst): IIP3 reads 0.10 dBm at -45 dBm and
+-1.06 dBm at -20 dBm, and the IM3 slope grows from 3.0 to 3.29 above -30 dBm. The gain
+rises 0.23 dB up to -20 dBm, where that record ends short of 1 dB of compression.
+``make compression-extracted`` steps a single 1 GHz tone from -30 to 0 dBm on both
+extracted blocks, at tt and at ss_hot (Compression of the extracted core). The gain
+first expands, by up to 0.45 dB at -12 dBm at tt and 0.03 dB at ss_hot, and then
+compresses. The input 1 dB compression point is -5.3 dBm at tt and -7.6 dBm at ss_hot,
+the least of the five corners. The same record run at the other corners before the
+bias network was drawn (extracted core, bias schematic, ``signoff sim
+records/krenca_extracted_records.toml compression``) gave -6.8 dBm at ss_cold,
+-5.2 dBm at ff_hot and -3.1 dBm at ff_cold, where the expansion is largest, 1.00 dB at
+-10 dBm; those three were not run again.
 ``make model-records`` runs the same sweep on the model up to 0 dBm
 (doc/twotone_model.rst). Its IM3 line lies within 0.2 dB of the extracted record up to
 -30 dBm and 2.5 dB under it at -20 dBm, where the transistors' higher-order terms show.
@@ -207,24 +160,24 @@ point, and its figures above -20 dBm describe the model alone.
 
 .. figure:: plots/krenca_twotone.png
 
-   Fundamental and IM3 against input level at tt (points: extracted core, bias
-   schematic; lines: model).
+   Fundamental and IM3 against input level at tt (points: both blocks extracted;
+   lines: model).
 
 Power-down and start-up
 -----------------------
 
 With pd high every current branch is off, and the supply current is leakage, at most
 4.8 uA (ff_hot) and under 0.1 uA at the other corners. The startup bench releases pd
-and times the supply current and rfout to their settled levels: 614 ns (ff_hot) to
-881 ns (ss_cold). While the bias filters charge, rfout rises above its operating level.
+and times the supply current and rfout to their settled levels: 627 ns (ff_hot) to
+892 ns (ss_cold). While the bias filters charge, rfout rises above its operating level.
 Its peak is 1.73 V at tt and 1.58 (ff_hot) to 1.83 V (ff_cold) over the corners, for
 some hundreds of ns, and the mixer input must tolerate it. These figures come from the
-same whole run (extracted core, bias schematic).
+same whole run (both blocks extracted).
 
 .. figure:: plots/krenca_startup.png
 
-   rfout and supply current after the release of pd at the five corners (extracted
-   core, bias schematic).
+   rfout and supply current after the release of pd at the five corners (both
+   blocks extracted).
 
 Model
 -----
@@ -271,49 +224,49 @@ gave:
      - model IIP3 (dBm)
      - gain error at 1 GHz (dB)
    * - tt
-     - 15.93
+     - 15.90
      - 4.44
-     - 0.405
-     - 15.2
-     - 3.03
-     - 0.32
-     - 0.093
+     - 0.403
+     - 15.9
+     - 2.99
+     - 0.10
+     - 0.086
    * - ss_hot
-     - 16.09
+     - 16.07
      - 3.65
-     - 0.493
-     - 6.8
-     - 3.62
-     - 3.23
-     - 0.052
+     - 0.488
+     - 7.1
+     - 3.58
+     - 3.02
+     - 0.047
    * - ss_cold
-     - 17.04
-     - 4.03
-     - 0.327
-     - 17.3
-     - 2.27
-     - -0.06
-     - 0.091
+     - 17.00
+     - 4.04
+     - 0.323
+     - 17.9
+     - 2.22
+     - -0.21
+     - 0.085
    * - ff_cold
-     - 15.51
-     - 5.69
+     - 15.48
+     - 5.66
      - 0.320
-     - 21.1
-     - 2.37
-     - -0.48
-     - 0.130
+     - 22.3
+     - 2.35
+     - -0.74
+     - 0.122
    * - ff_hot
-     - 14.51
-     - 5.03
+     - 14.49
+     - 5.00
      - 0.487
-     - 11.5
-     - 3.75
-     - 1.28
-     - 0.089
+     - 12.5
+     - 3.74
+     - 0.91
+     - 0.083
 
 The model's noise figure and IIP3 are computed from its parameters with the input
-match that the block bench measured at 1 GHz. At tt they read 3.03 dB and 0.32 dBm,
-against 3.03 dB (nf_1g_typical) and 0.31 dBm (iip3) on the transistors.
+match that the block bench measured at 1 GHz. At tt they read 2.99 dB and 0.10 dBm,
+against 2.99 dB (nf_1g_typical) and 0.10 dBm (iip3) on the transistors.
 
 To simulate it with a parameter file::
 
@@ -328,26 +281,30 @@ and two parameter files that must stop it.
 Layout
 ------
 
-.. figure:: plots/krenca_core_layout.png
+.. figure:: plots/krenca_lna_layout.png
 
-   krenca_core as drawn by layout/krenca_core.tcl (``make layout-plot``).
+   krenca_lna as drawn by layout/krenca.tcl (``make layout-plot``): the core on the
+   left, the bias network on the right.
 
-krenca_core is 108.0 x 50.5 um (5456 um2). M1 and M2 interleave in one row of
-shared-diffusion fingers, mirrored about M3's p-well island in deep n-well, so their
-centroids coincide. MP1 and MP2 interleave in a second common-centroid row above. RF,
-RB and CC sit on the left. Every port is labelled on metal3 (vx on metal2) in the top
-cell. ``signoff run signoff/krenca_core.toml`` finds zero DRC errors in the kit's
-KLayout deck and in Magic's full rules, and an LVS match in netgen.
+krenca_lna is 244.7 x 59.5 um (14559 um2). The core, krenca_core, is 108.0 x 50.5 um:
+M1 and M2 interleave in one row of shared-diffusion fingers, mirrored about M3's p-well
+island in deep n-well, so their centroids coincide, and MP1 and MP2 interleave in a
+second common-centroid row above. RF, RB and CC sit on the left. The bias network,
+krenca_bias, is 132.6 x 47.7 um, drawn in rows of unit fingers, with the replica MR0
+and MR1 of the core's own unit at its edge next to the end of the core's NMOS row and
+CBP beside its vbp pin. The top cell's vdd and vss buses run along its top and bottom
+edges. ``signoff run signoff/krenca_lna.toml`` finds zero DRC errors in the kit's
+KLayout deck and in Magic's full rules on the top cell, an LVS match in netgen, and
+passes the LEF check.
 
 Known limits
 ------------
 
 - The noise figure is an estimate from .noise, because ngspice has no periodic noise
   analysis.
-- krenca_bias is not drawn, so its wire loads to the core (6 fF a line) are estimates.
-- nf_1g_typical, the stretch goal of 3.0 dB at 1 GHz at tt, is missed at 3.03 dB after
-  three recorded sizing attempts. It gates nothing.
-- mu is the thinnest stability margin, 1.042 at ss_hot. K and mu are least at 10 GHz,
+- nf_1g_typical, the stretch goal of 3.0 dB at 1 GHz at tt, is met at 2.993 dB, with
+  0.007 dB to spare.
+- mu is the thinnest stability margin, 1.021 at ss_hot. K and mu are least at 10 GHz,
   the end of the row's sweep, and still falling there.
 - The replica's PMOS source MPR1 is 11 mV beyond saturation at ss, 1.7 V, -40 C. The
   replica headroom record shows that the edge costs no row.
@@ -355,11 +312,11 @@ Known limits
 - The power-down leakage reaches 4.8 uA at ff_hot.
 - vbp carries signal at 1 GHz, about 22 dB under the pad's, because CBP does not hold
   it at that frequency. The model's block bench drives vbp from an ideal source, so the
-  model reads 0.14 to 0.17 dB more gain from that alone. The single pole falls 0.04 to
-  0.09 dB short of the core's own roll-off at 1 GHz, and the two terms leave the
-  model's error at 0.05 to 0.13 dB.
+  model reads more gain from that alone (0.14 to 0.17 dB when it was traced, on the
+  extracted core with the bias schematic), while its single pole falls short of the
+  core's own roll-off at 1 GHz. Together they leave the model's error at 0.05 to
+  0.12 dB in the last whole run.
 - The model holds one cubic term. It follows the extracted IM3 line within 0.2 dB up to
   -30 dBm per tone and falls under it above, and it neither compresses nor limits at
   the supply. The sign of c3 is read from the phase of the IM3 line, which is least
-  certain at ss_hot: the cosine of its phase is 0.19 on the side used (0.53 on the
-  other), against 0.86 to 0.93 elsewhere.
+  certain at ss_hot, where c3 is smallest (7.1 1/V^2).

@@ -6,7 +6,9 @@ and the plan. Each finding below was shown with a failing case. The table keeps 
 case, its severity, the fix taken or the reason for none, and the test or run that
 covers it now. A second review of the plan brought findings S1 and S2. Findings D1
 to D3 came from the first simulations of this design and changed the plan. A review
-of the built amplifier and of the drawing plan brought L1 to L8.
+of the built amplifier and of the drawing plan brought L1 to L8. A review of the drawn
+core and of the plans for the whole drawing and the gain step brought B1 to B13. B7, B8
+and B12 belong to the gain step and stay open with it.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +213,109 @@ of the built amplifier and of the drawing plan brought L1 to L8.
        power_down_current; mn1_count_slip, caught by gain, which moves the model's
        gain_db from 15.93 to 14.32 dB at tt) and signoff/krenca_core.toml
        (missing_vx_via), all caught in the whole run
+   * - B1
+     - All of MP1's drain current reached M1's drains through one 1.0 um metal2 line in
+       the channel between the rows, 3.1 mA/um at tt against the kit's 2.8 mA/um at
+       Tj 90 C. The script's current checks stopped at each piece's pins and used
+       typical currents.
+     - reliability (electromigration on vx)
+     - The vx route is 1.5 um wide, and g3's route moved up to make room. One current
+       check in the layout script holds every strap, via and route of every drawn cell
+       at the dc branch currents of ff_cold (records/branch_currents.sp, rounded up)
+       against the kit's average limits, prints every line and its ratio, and fails the
+       build above 1.
+     - the layout script's current check in ``make layout`` (worst ratio 0.774, the core's vx riser)
+   * - B2
+     - The datasheet printed -18.28 dB as the worst cancellation_mismatch, the lower end
+       of mean and 3 sigma, where the residual is worse when higher.
+     - datasheet figure untrue
+     - Rows without a limit take their worst end from a direction of worse in the
+       datasheet generator; cancellation_mismatch's is higher.
+     - tests/test_datasheet.py (both orders of two unequal ends); doc/datasheet_rows.rst
+   * - B3
+     - The noise figure at 1 GHz, tt, read 3.03 dB on the extraction against the 3.0 dB
+       stretch. One licon on each gate head gave 206.5 ohm a finger, and the vin buses
+       0.35 ohm.
+     - stretch missed
+     - Two licons on every gate head of M1, M2 and M3 (170.2 ohm a finger), and both vin
+       buses strapped on metal4, the lower one also over the vss strap (0.118 ohm, not
+       the 0.1 ohm aimed at, because metal4 over the vx strap would couple vin to vx).
+       The extraction generator reads licons a head for each model and length from the
+       budget. The lower gate resistance of M3 took mu at ss_hot from 1.042 to 1.021.
+     - nf_1g_typical on the extraction (2.993 dB at tt in the whole run on both extracted blocks); tests/test_extraction.py holds
+       M1, M2 and M3 to 170.2 ohm a finger within 10 %
+   * - B4
+     - The noise contribution record was made on the schematic.
+     - record out of date
+     - ``make noise-contributions`` runs on the extraction at 0.3, 1.0 and 1.5 GHz and
+       groups the devices by family from the netlist's structure.
+     - doc/noise_contributions.rst
+   * - B5
+     - The replica sets vbsf, and 7 mV of offset moves I3 by about a third. Drawn tens of
+       um from M1 and M3, a gradient adds such an offset.
+     - degrades gain and cancellation once the bias is drawn
+     - MR0 and MR1 are units of the core's own finger (two 5 um fingers, L 0.15 um,
+       vertical), drawn with dummies at the bias network's edge that faces the core, on
+       the core's finger span (y 6.315 to 11.315 um), 4 um past the end of the core's
+       NMOS row. MR1 has its own island with its body on rep.
+     - I3 and cancel_db of the noise bench on both extractions at every corner, and the
+       mismatch run (cancellation_mismatch)
+   * - B6
+     - CBP is past the MIM generator's 30 x 30 um, and MR1's island needs a junction that
+       the generator could not add.
+     - blocks the bias drawing
+     - CBP is two MIM halves of 22.63 um beside the bias network's vbp pin, their top
+       plates joined on metal4. The extraction generator adds one junction for every
+       island in a block's budget file (M3's on rfout, MR1's on rep), from the drawing's
+       own area and perimeter, and the gate and strap terms of every bias device.
+     - lvs of krenca_lna; tests/test_extraction.py on the real netlists of both blocks
+   * - B7
+     - Code 11 at -12 dB needs more than all of MP2, and its noise figure reaches 4.85 to
+       5.1 dB at ff_hot against the 5.0 dB row.
+     - blocks the step row at code 11
+     - Belongs to the gain step: steps of 3 dB to -9 dB, budgeted at ff_hot.
+     - open with the gain step
+   * - B8
+     - A switch between an active gate and its AC ground adds uncancelled noise at rfout.
+     - blocks the step's noise rows and the locked nf row
+     - Belongs to the gain step: each leg and segment has its own capacitor and bias
+       resistor, with the switches on the resistor's far side and on the gate.
+     - open with the gain step
+   * - B9
+     - With the top cell as the one listed cell, the noise bench loses vx and
+       vdd_follower, and the model's block benches lose the core alone.
+     - blocks model_gain as specified
+     - The core and the bias network are each a listed leaf of signoff/krenca.toml with
+       its layout and its own extraction. krenca_lna stays a SPICE level whose wire loads
+       are the top cell's extracted wiring capacitance of vbp and vbsf (the flat top less
+       both blocks). The top cell has its own analog configuration, signoff/krenca_lna.toml.
+     - noise bench (vx probe, I3) and model bench on both extractions;
+       tests/test_wire_loads.py holds the loads within 10 % of the real extraction
+   * - B10
+     - Once a block is drawn, a slip in one view only breaks LVS, and no row moves.
+     - blocks the circuit faults
+     - The layout script reads every unit count of the core and the bias network from
+       the netlisted schematics. Both circuit faults are count slips in the bias
+       network's schematic, built with ``make extract``.
+     - faults mn0_count_slip (caught by supply_current) and mn1_count_slip (caught by
+       gain, and it moves the model's gain_db) in signoff/krenca.toml
+   * - B11
+     - Redrawing the core's arrays twice would repeat old layout traps.
+     - schedule
+     - The row procedure (layout/rows.tcl) places a row of unit fingers from a pattern
+       string; every row of the bias network uses it. The top cell places blocks and has
+       no rows. The core moves onto it with the gain step.
+     - none (schedule)
+   * - B12
+     - About 19 added follower units sit on rfout in power-down, where the leakage is
+       already 4.8 uA at ff_hot.
+     - may degrade power_down_current
+     - Belongs to the gain step: their gates pulled to vss in power-down.
+     - open with the gain step
+   * - B13
+     - The extracted two-tone record stopped at -20 dBm per tone and stated that there is
+       no 1 dB compression point; a single tone to 0 dBm compresses near -5 dBm.
+     - datasheet figure missing
+     - A single-tone compression record on the extraction from -30 to 0 dBm, each level
+       settled, at tt and at the corner of least compression point.
+     - ``make compression-extracted``, doc/compression_extracted.rst
